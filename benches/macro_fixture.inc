@@ -1,0 +1,29 @@
+* =============================================================================
+* macro_fixture.inc                   ldo macro with clock, reset and domain
+* =============================================================================
+* The bench adds vsupply (node vin_source), vlogic (node vddl), the wake
+* request ven (node en_source) and the load setting vload_set (node load_set,
+* in mA). A bench may set reset_release and clock_level after the include.
+
+rsupply    vin_source  vin  0.5
+vreference vref_source 0    0.6
+rreference vref_source vref 10k
+
+* logic inputs through kit buffers on a bench supply of their own, so their
+* switching current is not counted as the macro's
+.param reset_release=50n clock_level={vddl}
+vdrive   vdrive       0 {vddl}
+vclock   clk_source   0 pulse(0 {clock_level} 0 1n 1n 49n 100n)
+vreset   rst_source   0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vddl})
+xbuf_clk clk   clk_source vdrive 0 sg13g2_buf_1
+xbuf_rst rst_n rst_source vdrive 0 sg13g2_buf_1
+xbuf_en  en    en_source  vdrive 0 sg13g2_buf_1
+
+xdut vin vout 0 vddl vref clk rst_n en pgood ldo
+cdomain vout 0 400p
+xpgood_load pgood_out pgood vdrive 0 sg13g2_buf_1
+
+* the domain's load follows the output below 0.1 V, so a discharged output
+* is not driven negative
+vload_meter vout load_node 0
+bload load_node 0 i = v(load_set) * 1m * min(1, max(v(vout), 0) / 0.1)
