@@ -20,7 +20,7 @@ vload_set load_set   0 pwl(0 0.1 5u 0.1 6u 5 7u 5 8u 20 9u 20 10u 0.1)
 .control
 set num_threads=1
 save v(vout) v(pgood)
-tran 1n 18.5u 0 2n
+tran 1n 18.5u 0 10n
 
 * worst error while pgood is asserted
 let pgood_high = v(pgood) gt (0.5 * v(vddl))

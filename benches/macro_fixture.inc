@@ -24,6 +24,7 @@ cdomain vout 0 400p
 xpgood_load pgood_out pgood vdrive 0 sg13g2_buf_1
 
 * the domain's load follows the output below 0.1 V, so a discharged output
-* is not driven negative
+* is not driven negative. A smooth step in place of min() and max() keeps
+* ngspice from stalling on the kink at 0 V.
 vload_meter vout load_node 0
-bload load_node 0 i = v(load_set) * 1m * min(1, max(v(vout), 0) / 0.1)
+bload load_node 0 i = v(load_set) * 1m * 0.5 * (1 + tanh((v(vout) - 0.05) / 0.015))

@@ -35,14 +35,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-ac dec 20 0.1 1g
+* Plots are named by their run, so the deck may run analyses of its own first
+ac dec 20 1m 1g
+set mb_voltage_run = $curplot
 
 alterparam mb_vac = 0
 alterparam mb_iac = 1
 reset
-ac dec 20 0.1 1g
+ac dec 20 1m 1g
+set mb_current_run = $curplot
 
-wrdata middlebrook.txt ac1.v(xmb.na) ac1.v(xmb.nb) ac2.i(v.xmb.vinject) ac2.i(v.xmb.vsense_b)
-let mb_rows = length(ac2.frequency)
+wrdata middlebrook.txt {$mb_voltage_run}.v(xmb.na) {$mb_voltage_run}.v(xmb.nb) {$mb_current_run}.i(v.xmb.vinject) {$mb_current_run}.i(v.xmb.vsense_b)
+let mb_rows = length(frequency)
 echo "rows $&mb_rows" >> middlebrook.txt
 .endc

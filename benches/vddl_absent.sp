@@ -19,10 +19,11 @@ vload_set load_set   0 0.1
 .control
 set num_threads=1
 save v(vout) i(vsupply)
-tran 1n 8u 0 2n
+tran 1n 8u 0 10n
 
 * the output stays down and vin draws only leakage, before and after the ramp
-meas tran vout_max_v max v(vout) from=0 to=8u
+let vout_magnitude = abs(v(vout))
+meas tran vout_max_v max vout_magnitude from=0 to=8u
 meas tran ivin_absent avg i(vsupply) from=1u to=3u
 meas tran ivin_ramped avg i(vsupply) from=6u to=8u
 let ivin_ua = -ivin_absent * 1e6

@@ -20,14 +20,11 @@ import numpy as np
 
 DATA_FILE = "middlebrook.txt"
 
-# Vectors written by the stability probe, each as a real and an imaginary column
-VECTORS = (
-    "ac1.v(xmb.na)",
-    "ac1.v(xmb.nb)",
-    "ac2.i(v.xmb.vinject)",
-    "ac2.i(v.xmb.vsense_b)",
-)
-HEADER = ["frequency"] + [name for name in VECTORS for _ in range(2)]
+# Vectors written by the stability probe, each as a real and an imaginary
+# column and prefixed with the plot of its run
+VOLTAGE_VECTORS = ("v(xmb.na)", "v(xmb.nb)")
+CURRENT_VECTORS = ("i(v.xmb.vinject)", "i(v.xmb.vsense_b)")
+COLUMNS = 1 + 2 * (len(VOLTAGE_VECTORS) + len(CURRENT_VECTORS))
 TRAILER = "rows"
 
 INJECTION_TOLERANCE = 1e-3
@@ -41,9 +38,9 @@ class LoopGainError(Exception):
 @dataclass
 class Injection:
     frequency: np.ndarray
-    v_a: np.ndarray
+    v_a: np.ndarray      # voltage run, node voltages beside the cut
     v_b: np.ndarray
-    i_a: np.ndarray
+    i_a: np.ndarray      # current run, currents from the cut node into each side
     i_b: np.ndarray
 
 
@@ -73,9 +70,10 @@ def read_injection(path):
         raise LoopGainError(f"{path}: empty")
 
     number, header = lines[0]
-    if header != HEADER:
-        raise LoopGainError(f"{path}: line {number}: header {' '.join(header)!r} "
-                            f"does not name the probe's vectors {' '.join(VECTORS)}")
+    if not _header_ok(header):
+        raise LoopGainError(f"{path}: line {number}: header {' '.join(header)!r} does not name "
+                            f"the probe's vectors {' '.join(VOLTAGE_VECTORS + CURRENT_VECTORS)} "
+                            "from two runs")
 
     number, trailer = lines[-1]
     if len(trailer) != 2 or trailer[0] != TRAILER or not trailer[1].isdigit():
@@ -88,9 +86,9 @@ def read_injection(path):
 
     rows = []
     for number, fields in body:
-        if len(fields) != len(HEADER):
+        if len(fields) != COLUMNS:
             raise LoopGainError(f"{path}: line {number}: {len(fields)} columns "
-                                f"where {len(HEADER)} are expected")
+                                f"where {COLUMNS} are expected")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -106,8 +104,25 @@ def read_injection(path):
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise LoopGainError(f"{path}: frequency column is not positive and increasing")
-    columns = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(len(VECTORS))]
+    columns = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(COLUMNS // 2)]
     return Injection(frequency, *columns)
+
+
+def _header_ok(header):
+    """frequency, then RUN.VECTOR twice for each vector, with a run for each injection."""
+    if len(header) != COLUMNS or header[0] != "frequency" or header[1::2] != header[2::2]:
+        return False
+    names = header[1::2]
+    runs = []
+    for group in (VOLTAGE_VECTORS, CURRENT_VECTORS):
+        found, names = names[:len(group)], names[len(group):]
+        if not all(name.endswith("." + vector) for name, vector in zip(found, group)):
+            return False
+        prefixes = {name[:-len(vector) - 1] for name, vector in zip(found, group)}
+        if len(prefixes) != 1:
+            return False
+        runs.append(prefixes.pop())
+    return runs[0] != runs[1] and all(runs)
 
 
 # -----------------------------------------------------------------------------

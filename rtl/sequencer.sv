@@ -48,6 +48,8 @@ module sequencer (
     // en opens the gate without synchronization. While the machine rests in
     // OFF every flop holds D equal to Q except the first synchronizer stage,
     // so a runt gated_clk pulse from en moving at a clk edge changes nothing.
+    // The gate stays open until the synchronizers are empty, reset is
+    // released and the OFF minimum has run, so the clock stops only at rest.
     assign clock_enable = en | (|en_sync) | ~reset_n | (state != OFF) | ~off_done;
 
     sg13g2_lgcp_1 clock_gate (
@@ -79,6 +81,8 @@ module sequencer (
     // State machine
     // -------------------------------------------------------------------------
 
+    // An en pulse that only one clk edge samples gives a single BIAS cycle
+    // and then a full OFF minimum.
     assign off_done = (count == 5'(OFF_MIN_CYCLES - 1));
 
     always_comb begin

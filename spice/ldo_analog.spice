@@ -22,7 +22,10 @@ xpass vin gate pass pass_device
 * -----------------------------------------------------------------------------
 * Estimated wire loads between blocks
 * -----------------------------------------------------------------------------
-* the gate route crosses the pass array, the bias lines run the macro's height
+* the gate route crosses the pass array, the bias lines run the macro's height.
+* vin carries the pass array's n-well and the rail grid, about 2 pF; without
+* it the rail is a bare 0.5 Ohm node and ngspice stalls on enable edges.
+xwire_vin       vin          vss cparasitic c=2p
 xwire_gate      gate         vss cparasitic c=60f
 xwire_ibias_amp ibias_amp    vss cparasitic c=25f
 xwire_ibias_buf ibias_buf    vss cparasitic c=25f

@@ -43,9 +43,16 @@ e1   c  0  b  0  1
 r3   c  d  {r3}
 c3   d  0  {c3}
 xmb  {side_a} {side_b} middlebrook
+{own_control}
 .include {probe}
 .end
 """
+
+# A deck may run analyses of its own ahead of the probe's
+OWN_CONTROL = """.control
+op
+ac dec 5 1 1meg
+.endc"""
 
 
 def impedance(resistance, capacitance, frequency):
@@ -72,7 +79,7 @@ def analytic_crossover(loop):
     return frequency, 180.0 + math.degrees(cmath.phase(analytic_gain(loop, frequency)))
 
 
-def run_probe(folder, loop, probe_text=None, swap_sides=False):
+def run_probe(folder, loop, probe_text=None, swap_sides=False, own_control=""):
     """Run the loop with the project's probe and return the data file."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -83,7 +90,8 @@ def run_probe(folder, loop, probe_text=None, swap_sides=False):
         probe.write_text(probe_text)
     sides = ("b", "a") if swap_sides else ("a", "b")
     deck = DECK
-    for key, value in dict(loop, probe=probe, side_a=sides[0], side_b=sides[1]).items():
+    fields = dict(loop, probe=probe, side_a=sides[0], side_b=sides[1], own_control=own_control)
+    for key, value in fields.items():
         deck = deck.replace("{" + key + "}", str(value))
     (folder / "loop.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -145,6 +153,15 @@ def test_crossover_and_margin(tmp_path, name):
     frequency, margin = analytic_crossover(loop)
     assert 40 < margin < 70
     crossing = loopgain.measure(run_probe(tmp_path, loop))
+    assert crossing.frequency == pytest.approx(frequency, rel=5e-3)
+    assert crossing.phase_margin_deg == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.ngspice
+def test_deck_with_its_own_analyses(tmp_path):
+    loop = LOOPS["z1_above_z2"]
+    frequency, margin = analytic_crossover(loop)
+    crossing = loopgain.measure(run_probe(tmp_path, loop, own_control=OWN_CONTROL))
     assert crossing.frequency == pytest.approx(frequency, rel=5e-3)
     assert crossing.phase_margin_deg == pytest.approx(margin, abs=0.5)
 
@@ -221,6 +238,7 @@ def test_hand_computed_file():
     ("not_a_number", "NaN"),
     ("not_increasing", "not positive and increasing"),
     ("wrong_header", "does not name the probe's vectors"),
+    ("same_run", "from two runs"),
 ])
 def test_bad_file_fails(case, message):
     with pytest.raises(LoopGainError, match=message):
