@@ -4,8 +4,6 @@
 * The bench adds the vin source (node vin_source), the load and the link
 * between pass and vout.
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 rsupply    vin_source  vin  0.5
 vlogic     vddl        0    {vddl}
 vreference vref_source 0    0.6

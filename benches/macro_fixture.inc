@@ -15,9 +15,18 @@ rreference vref_source vref 10k
 vdrive   vdrive       0 {vddl}
 vclock   clk_source   0 pulse(0 {clock_level} 0 1n 1n 49n 100n)
 vreset   rst_source   0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vddl})
-xbuf_clk clk   clk_source vdrive 0 sg13g2_buf_1
-xbuf_rst rst_n rst_source vdrive 0 sg13g2_buf_1
-xbuf_en  en    en_source  vdrive 0 sg13g2_buf_1
+xbuf_clk clk   clk_in vdrive 0 sg13g2_buf_1
+xbuf_rst rst_n rst_in vdrive 0 sg13g2_buf_1
+xbuf_en  en    en_in  vdrive 0 sg13g2_buf_1
+
+* source impedance of the driving logic; with bare sources into the buffers,
+* gear stalls on clock edges at the fast corner
+rclk_source clk_source clk_in 10k
+rrst_source rst_source rst_in 10k
+ren_source  en_source  en_in  10k
+cclk_in clk_in 0 20f
+crst_in rst_in 0 20f
+cen_in  en_in  0 20f
 
 xdut vin vout 0 vddl vref clk rst_n en pgood ldo
 cdomain vout 0 400p
