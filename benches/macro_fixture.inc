@@ -4,6 +4,8 @@
 * The bench adds vsupply (node vin_source), vlogic (node vddl), the wake
 * request ven (node en_source) and the load setting vload_set (node load_set,
 * in mA). A bench may set reset_release and clock_level after the include.
+* rst_n is held low until 100 ns, so the operating point has every flip-flop
+* reset.
 
 rsupply    vin_source  vin  0.5
 vreference vref_source 0    0.6
@@ -11,7 +13,7 @@ rreference vref_source vref 10k
 
 * logic inputs through kit buffers on a bench supply of their own, so their
 * switching current is not counted as the macro's
-.param reset_release=50n clock_level={vddl}
+.param reset_release=100n clock_level={vddl}
 vdrive   vdrive       0 {vddl}
 vclock   clk_source   0 pulse(0 {clock_level} 0 1n 1n 49n 100n)
 vreset   rst_source   0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vddl})

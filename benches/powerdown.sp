@@ -17,13 +17,13 @@ vload_set load_set   0 0.1
 .control
 set num_threads=1
 save v(vout) i(vsupply) i(vlogic)
-tran 1n 8u 0 10n
+tran 1n 5u 0 10n
 
-* both supplies, averaged over 40 clock periods after reset
-meas tran ivin avg i(vsupply) from=4u to=8u
-meas tran ivddl avg i(vlogic) from=4u to=8u
+* both supplies, averaged over 30 clock periods after reset
+meas tran ivin avg i(vsupply) from=2u to=5u
+meas tran ivddl avg i(vlogic) from=2u to=5u
 let vout_magnitude = abs(v(vout))
-meas tran vout_max max vout_magnitude from=4u to=8u
+meas tran vout_max max vout_magnitude from=2u to=5u
 let ipd_ua = -(ivin + ivddl) * 1e6
 let ipd_vin_ua = -ivin * 1e6
 echo "ipd_ua = $&ipd_ua"

@@ -17,6 +17,7 @@ def rppd_length(kohm, width=0.5):
 RDEG_KOHM = 340
 RZ_KOHM = 300
 CZ_SIDE = "37u"
+CC_SIDE = "39u"
 RSS_KOHM = 100
 CSS_SIDE = "58u"
 REPLICA_W = "2u"
@@ -52,6 +53,13 @@ sheet.rppd("RDEG", 900, 0, "tail1", "tail2", "0.5u", rppd_length(RDEG_KOHM),
            note="%d kOhm: Gm near 5 uS" % RDEG_KOHM)
 sheet.mos("nmos", "MN1", 300, 500, "mirror", "mirror", "vss", "vss", "2u", "4u", note="long L for output resistance")
 sheet.mos("nmos", "MN2", 600, 500, "drive", "mirror", "vss", "vss", "2u", "4u", note="matched to MN1")
+
+# supply feed-forward
+# CZ carries the gate's supply ripple into drive. CC feeds the same current
+# into the mirror diode, so MN2 takes it back out of drive. CC is set about
+# 10 % above CZ, where the 10 kHz rejection peaks at typical.
+sheet.text("supply feed-forward", 300, 620)
+sheet.cmim("CC", 900, 500, "vin", "mirror", CC_SIDE, CC_SIDE, note="1.1 CZ: cancels its ripple current")
 
 # PI network and zero element
 # MZ works from the gate side, because drive sits too low to bias an NMOS

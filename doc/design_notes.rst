@@ -1,0 +1,122 @@
+=========================================
+Ledro design notes: failures and their fixes
+=========================================
+
+Each design failure met while building the first cut is listed below with
+its cause and its fix, block by block. Figures are from schematic runs at the
+typical corner unless a corner is named.
+
+1. Regulation core
+==================
+
+1.1 Boost pulled on the gate and lost
+   The first droop boost sank 53 uA from the pass gate. The diode slice needs
+   about 200 uA at 20 mA and the driver's shunt feedback holds the gate at low
+   impedance, so the gate moved only 0.28 V. With fb driven below 0 V by the
+   collapsing output, the off-state switch between the soft-start node and fb
+   turned on and dragged the reference down. The boost current was moved to
+   the amplifier output node.
+
+1.2 Boost limit cycle
+   A boost of 4 to 10 times the main path's gain into the amplifier output
+   gave a bang-bang limit cycle near 20 MHz (0.5 to 1.65 V), because its
+   rectifier node charged from near 0 V on about 1 uA and tripped 20 to 30 ns
+   late. The detector was rebuilt as a common-gate stage held at its operating
+   point by a booster device, and the same current is now taken back from the
+   zero node, so the boost charge lands on Cz and does not kick through Rz.
+
+1.3 Fixed Rz could not serve both load ends
+   Raising a fixed Rz to 300 kOhm for more proportional gain cut the margin at
+   20 mA to 37 degrees at 11 MHz. The zero element is now an rppd in parallel
+   with an NMOS triode whose gate voltage is copied from a diode carrying a
+   floor plus a 1:1000 replica of the pass current.
+
+1.4 No room for a MOS zero element at the amplifier output
+   An NMOS triode at the amplifier output needs a 1.6 to 1.9 V gate because of
+   body effect, and a PMOS would need a gate below 0 V. The triode was moved to
+   the gate side of Cz and biased from a diode that sits on the gate.
+
+1.5 Cz too large for the wake-up
+   Cz of 8 pF put the zero at 133 kHz, and the slow closed-loop doublet
+   stretched wake-up settling to 4.1 to 4.7 us. Cz is 2 pF in the second
+   round.
+
+1.6 Soft-start bound sized by ratio
+   A limiter sized by device ratio for 30 mA bounded near 20 mA, so the loop
+   wound up during SOFT at 20 mA and the release overshot to 1.40 V. The
+   limiter is sized on the measured bound, which is 36 mA with the 1:200
+   slice. A 31 mA bound raised the 20 mA wake-up peak to 1.337 V.
+
+1.7 Anti-windup clamp too close to the operating point
+   A clamp 200 mV above the amplifier output leaked subthreshold current into
+   it, the DC gain fell from 78 to 68 dB and the output dropped 16 mV. The
+   ceiling now sits about 250 mV above the 20 mA level, near 64 mA of pass
+   current.
+
+1.8 Boost steering pair conducted backwards
+   A PMOS steering pair whose tail parked at 0 V conducted from the amplifier
+   output into the tail sink, which latched the pass device off and would have
+   blocked start-up with fb at 0. It was replaced by a comparator, an inverter
+   and series switches, so the boost output can only source current. With its
+   idle current above the detector's own, the switch signal reached only
+   1.25 V and leaked 35 mV of output error, so the detector threshold now sits
+   above the idle current.
+
+2. Bias cell and level shifter
+==============================
+
+2.1 rppd substrate net
+   The kit symbol's default body net sub! is tied to nothing in a netlist.
+   Every rppd in the project has its body on vss.
+
+2.2 vddl detector too weak on vddl loss
+   The first detector (0.3/4 um stack, 24 fF MIM) never released within 35 us
+   after vddl fell at the slow corner, and drew 46 nA through its sense
+   inverter at typical. Shorter pull-up devices, a smaller MIM and a PMOS that
+   shorts the diode while vddl is low fixed it.
+
+2.3 Reference copy of the bias cell started by luck
+   In the start-up bench ngspice found the running state of the reference
+   copy even with a dead start-up device. An .ic on its vbn node now forces
+   it, and forcing it dead instead gives a failing figure, so the guard works.
+
+3. Sequencer and benches
+========================
+
+3.1 Gear stalled on clock edges
+   With method=gear the transistor sequencer stopped with "timestep too
+   small" on lightly loaded nodes at clock edges (the clock buffer's inner
+   node, clk). The benches drive each logic input through 10 kOhm and 20 fF
+   ahead of its kit buffer, and limit the step to 10 ns; a 2 ns limit stalled
+   at 2.55 us at typical.
+
+3.2 Bare vin rail
+   The macro benches stalled on the enable edges with "trouble with node vin",
+   because vin was a bare node behind 0.5 Ohm. ldo_analog now carries 2 pF of
+   rail grid and pass-array n-well capacitance on vin.
+
+3.3 Load with a kink at 0 V
+   A load written as min(1, max(v, 0)/0.1) stalled ngspice near 0 V. The load
+   now follows the output through a smooth tanh step centred at 50 mV.
+
+3.4 Operating point of the macro away from typical
+   With the regulator off (sequencer in reset), the operating point of the
+   macro failed through gmin and source stepping at ss and at -20 C, and its
+   nodes went to NaN. The sequencer alone and the analog top with its enables
+   held high both solved, so the cause is the off state's high-impedance
+   nodes (bias off, amplifier nodes held only by leakage). A power-up
+   transient from 0 V with uic was tried in its place and stalled at random
+   points (20 ns into the supply ramp, or at a clock edge), with every change
+   of tolerance moving the stall. The fix is rshunt=1e12 in the sign-off
+   options: 1 TOhm from every node to ground, 1.8 pA at the rail, far below
+   any current that a bench measures.
+
+3.5 Powered-down current of the sequencer
+   The plan gave the sequencer 0.1 uA in OFF. At ff, 1.32 V and 105 C its cell
+   leakage is 0.83 uA, and the clock gate's own clock inverters add 0.25 uA,
+   1.08 uA in all. The macro still meets 2 uA because the 2 mm pass device
+   leaks about 0.09 uA.
+
+3.6 Fixed plot names in the injection probe
+   A probe written for the plots ac1 and ac2 read the wrong plot when the deck
+   ran an analysis first. The probe records each run's plot name.
