@@ -20,7 +20,7 @@ vload_set load_set   0 pwl(0 0.1 5u 0.1 6u 5 8.5u 5 9.5u 20 12u 20 13u 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(pgood)
+save v(vout) v(pgood) v(vddl)
 tran 1n 23.5u 0 10n
 
 * worst error while pgood is asserted. Each load ramp and the 2 us after it

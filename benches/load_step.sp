@@ -16,7 +16,7 @@ iload vout 0 pwl(0 1m 3u 1m 3.1u 20m 8u 20m 8.1u 1m 11u 1m 11.1u 20m
 
 .control
 set num_threads=1
-save v(vout) i(vlink)
+save v(vout) i(vlink) v(vin) v(xdut.xcore.xbuffer.boost)
 tran 0.5n 23u 0 1n
 
 * undershoot against the settled output before the step
@@ -24,6 +24,14 @@ meas tran vout_before avg v(vout) from=2.5u to=3u
 meas tran vout_low min v(vout) from=3u to=6u
 let undershoot_mv = 1000 * (vout_before - vout_low)
 echo "undershoot_mv = $&undershoot_mv"
+
+* boost detector trip: its output node falls 0.5 V below its idle level
+let boost_drop = v(vin) - v(xdut.xcore.xbuffer.boost)
+meas tran boost_idle avg boost_drop from=2.5u to=3u
+let boost_level = boost_idle + 0.5
+meas tran boost_time when boost_drop=$&boost_level cross=1 from=3u to=3.2u
+let boost_trip_ns = (boost_time - 3u) * 1e9
+echo "boost_trip_ns = $&boost_trip_ns"
 
 * overshoot on the 20 -> 1 mA release
 meas tran vout_high max v(vout) from=8u to=11u
@@ -62,5 +70,18 @@ while release_index < 2
   let release_index = release_index + 1
 end
 echo "recovery_settle_us = $&recovery_settle_us"
+
+* lowest output after the releases: a boost that fired on the way down from
+* an overshoot would pull the output below its band
+meas tran release_low_1 min v(vout) from=8u to=11u
+meas tran release_low_2 min v(vout) from=14u to=17u
+meas tran release_low_3 min v(vout) from=20u to=23u
+let release_low_v = min(release_low_1, min(release_low_2, release_low_3))
+echo "release_low_v = $&release_low_v"
+meas tran release_peak_1 max v(vout) from=8u to=11u
+meas tran release_peak_2 max v(vout) from=14u to=17u
+meas tran release_peak_3 max v(vout) from=20u to=23u
+let release_peak_v = max(release_peak_1, max(release_peak_2, release_peak_3))
+echo "release_peak_v = $&release_peak_v"
 .endc
 .end

@@ -62,6 +62,36 @@ typical corner unless a corner is named.
    1.25 V and leaked 35 mV of output error, so the detector threshold now sits
    above the idle current.
 
+1.9 Supply ripple through Cz
+   PSRR at 10 kHz and 20 mA was 18.8 dB although the loop gain there is near
+   300. Cz couples the gate's supply ripple into the amplifier output, which
+   gives vout/vin of about 2 (2 pi f Cz)/Gm. A MIM from vin into the OTA's
+   mirror diode, about 1.1 times Cz, makes the mirror take the same current
+   back out of the output node, for 45.3 dB. Its mirror pole cut the margin
+   at 0.1 mA from about 67 to 51 degrees.
+
+1.10 Soft overshoot comparator
+   A comparator pair of 6/4 um at 1 um length sat in strong inversion, so the
+   shunt drew only 0.4 mA at +100 mV of overshoot. The pair is 36/30 um at
+   0.45 um with a 16 uA tail.
+
+1.11 Shunt floor that did not track the corners
+   A source follower held the shunt gate just below threshold. It idled at
+   11 uA at typical but 0.37 mA at fast, where its unwind copy pulled vout to
+   1.138 V. The floor was removed, and the rising-slope path charges the shunt
+   gate from near 0 V in a few ns.
+
+1.12 Unwind rang with the droop boost
+   The integrator unwind at full gain rang with the droop boost near 20 MHz,
+   between 0 and 1.5 V. A 200 kOhm and 1 pF filter made it act late and long,
+   the output dipped to 1.10 V and the boost fired again. The unwind now runs
+   at a quarter of the shunt current, above a 0.1 uA threshold, through
+   20 kOhm and 1 pF.
+
+1.13 Shunt on while the loop was off
+   With both comparator inputs at 0 V in OFF and BIAS the shunt gate sat at
+   0.8 V. A switch on amp_en_b holds it at 0 V while the loop is off.
+
 2. Bias cell and level shifter
 ==============================
 
@@ -120,3 +150,8 @@ typical corner unless a corner is named.
 3.6 Fixed plot names in the injection probe
    A probe written for the plots ac1 and ac2 read the wrong plot when the deck
    ran an analysis first. The probe records each run's plot name.
+
+3.7 Function figure measured nothing
+   The function bench compared pgood with half of v(vddl) but saved only
+   v(vout) and v(pgood), so every measure failed after a complete run. The
+   bench saves v(vddl) now.

@@ -48,4 +48,4 @@ sheet.cmim("CFF", 600, 700, "vout", "fb", CFF, CFF,
 sheet.wire_load("CW1", 850, 700, "fb", "vss", "20f")
 sheet.text("fb route", 810, 745, 0.2, layer=8)
 
-sheet.write("xschem/divider.sch")
+sheet.write(sys.argv[1] if len(sys.argv) > 1 else "xschem/divider.sch")

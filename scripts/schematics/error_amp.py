@@ -108,4 +108,4 @@ sheet.wire_load("CW1", 0, 1200, "drive", "vss", "10f")
 sheet.wire_load("CW2", 250, 1200, "vref_soft", "vss", "10f")
 sheet.wire_load("CW3", 500, 1200, "zero", "vss", "10f")
 
-sheet.write("xschem/error_amp.sch")
+sheet.write(sys.argv[1] if len(sys.argv) > 1 else "xschem/error_amp.sch")

@@ -200,4 +200,4 @@ sheet.wire_load("CW3", 500, 1000, "detect", "vss", "5f")
 sheet.wire_load("CW4", 750, 1000, "shunt", "vss", "10f")
 sheet.wire_load("CW5", 1000, 1000, "rise", "vss", "5f")
 
-sheet.write("xschem/gate_buffer.sch")
+sheet.write(sys.argv[1] if len(sys.argv) > 1 else "xschem/gate_buffer.sch")

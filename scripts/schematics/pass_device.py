@@ -34,4 +34,4 @@ sheet.text("wire load", 1600, -120)
 sheet.wire_load("CW1", 1600, 0, "gate", "vin", "300f")
 sheet.text("gate route over the array", 1560, 45, 0.2, layer=8)
 
-sheet.write("xschem/pass_device.sch")
+sheet.write(sys.argv[1] if len(sys.argv) > 1 else "xschem/pass_device.sch")

@@ -1,0 +1,180 @@
+=========================================
+Ledro capacitor-less LDO macro: datasheet
+=========================================
+
+1. Description
+==============
+
+Ledro is a capacitor-less PMOS low-dropout regulator hard macro on IHP SG13G2.
+It regulates an accelerator's 1.2 V compute domain from a 1.6 to 2.0 V input
+rail, at 0.1 to 20 mA, with the domain's own 400 pF of decoupling as its only
+output capacitance. The domain is gated off between bursts, so the macro wakes
+through a clocked sequence and reports power-good as a sequence timer.
+
+The loop is a PMOS pass device driven through a current-mode gate buffer by
+an error amplifier with a PI network. Two techniques carry it over the 35 to
+1 range of pass-device transconductance and the fast load step. The PI zero
+element is biased from a fixed floor plus a replica of the pass current, so
+the zero follows the crossover as the load changes (load-tracking PI zero).
+A droop detector on vout pulls the pass gate when the output falls fast and
+below its target, so the large-signal step does not wait for the linear loop
+(droop boost). Every bias that the loop needs to start is a fixed floor from
+the bias cell, never the pass current alone.
+
+2. Blocks
+=========
+
+The macro contains the blocks below. Every analog device is an sg13_hv
+transistor, an rppd resistor or a MIM capacitor of the kit, because every
+block sits on the input rail. Leaf cells are xschem schematics typed out by
+the scripts in scripts/schematics, and the levels above them are hand-written
+SPICE.
+
+=============  ==================  ==========================================================
+Block          Cell                Topology
+=============  ==================  ==========================================================
+pass device    pass_device         20 units of sg13_hv_pmos 100/0.4 um (10 fingers), 2 mm in
+                                   all, sized to keep the gate above 0.3 V at 20 mA, slow
+error amp      error_amp           degenerated PMOS-input five-transistor OTA (two 2 uA
+                                   tails, 340 kOhm between sources, Gm near 5 uS); PI network
+                                   of a 2 pF MIM and the load-tracking zero element; supply
+                                   feed-forward MIM into the mirror; anti-windup clamp;
+                                   soft-start RC (100 kOhm, 5 pF); output preset in BIAS
+gate buffer    gate_buffer         NMOS driver into a 1:200 diode slice of the pass device
+                                   with a 20 uA floor; soft-start bound sized for 36 mA; pull-up
+                                   to vin when off; droop boost; overshoot shunt (1:400
+                                   mirror onto vout) with its comparator, rising-slope
+                                   detector and integrator unwind
+divider        divider             12 rppd units of 10 kOhm, six a leg, two dummies, 10 uA;
+                                   8.2 um MIM across the upper leg
+bias cell      bias_cell           constant-gm beta multiplier (K = 4, 37 kOhm rppd), start-up
+                                   device switched off by a detector, enable switches, two
+                                   10 uA sink outputs
+level shifter  level_shifter       cross-coupled hv PMOS latch with hv NMOS pull-downs
+                                   (W_n/W_p = 4) on a shared footer, vddl-present detector
+                                   with hysteresis; three copies
+sequencer      sequencer           thermometer-coded state machine, 5-bit counter, two-flop
+                                   synchronizers for en and reset, kit clock gate;
+                                   12 flip-flops and 56 standard cells
+core           core (SPICE)        error_amp, gate_buffer and divider
+analog top     ldo_analog (SPICE)  core, pass device, bias cell, level shifters, wire loads
+macro          ldo (SPICE)         ldo_analog with pass tied to vout, and the sequencer
+=============  ==================  ==========================================================
+
+The load-tracking zero is an rppd of 300 kOhm in parallel with an NMOS in
+triode on the gate side of Cz. Its gate voltage is copied from a diode that
+sits on the pass gate and carries a 2 uA floor plus a 1:1000 replica of the
+pass current, so the zero rises with the load and stays within a factor of
+a few of the crossover.
+The droop boost senses vout through a 2 pF MIM into a common-gate stage and
+injects its excess current into the amplifier output, taking the same current
+back from the zero node, so the charge lands on Cz and stays after the boost
+stops. A comparator lets it fire only while fb is at least 7 mV below the
+ramped reference. The overshoot path is its mirror image and pulls vout down
+through a 1:400 NMOS shunt while fb is above the reference.
+
+
+3. Ports
+========
+
+The macro ldo has the ports below. Logic inputs and pgood are in the vddl
+domain. The analog top ldo_analog brings out the pass-device drain (pass) and
+the output (vout) as two pins, which ldo ties together.
+
+======  =========  ===============  ============================================
+Port    Direction  Level            Function
+======  =========  ===============  ============================================
+vin     supply     1.6 to 2.0 V     input rail, pass-device source
+vout    output     1.2 V            regulated output, 0.1 to 20 mA
+vss     ground     0 V              common ground of both domains
+vddl    supply     1.08 to 1.32 V   always-on logic supply
+vref    input      0.6 V            reference, high impedance
+clk     input      10 MHz           sequencer clock
+rst_n   input      logic            asynchronous reset, active low
+en      input      logic            wake request, asynchronous
+pgood   output     logic            high once the sequence reaches ON
+======  =========  ===============  ============================================
+
+vin must be within its range before en rises. While vddl is absent the level
+shifters hold every enable off and the pass gate at vin, so a rail that comes
+up first draws only leakage.
+
+4. Wake-up and power-down
+=========================
+
+The sequencer steps through the states below at 10 MHz. en opens the clock
+gate directly and is synchronized by two flip-flops, so no flip-flop toggles
+while the macro rests in OFF. en low returns to OFF from any state within
+three cycles, and OFF lasts at least four cycles.
+
+=====  ============  =======  ======  ==========  =====  ===========================================
+State  Length        bias_en  amp_en  full_drive  pgood  Analog condition
+=====  ============  =======  ======  ==========  =====  ===========================================
+OFF    until en      0        0       0           0      pass gate at vin, soft-start node follows fb
+BIAS   12 cycles     1        0       0           0      bias starts, amplifier output preset
+SOFT   24 cycles     1        1       0           0      reference ramps from fb, pass current bounded
+ON     until en low  1        1       1           1      bound released
+=====  ============  =======  ======  ==========  =====  ===========================================
+
+The soft-start capacitor follows the feedback node while the regulator is
+off, so a wake-up ramps from the output's present voltage and a quick
+re-enable does not pull a charged domain down. pgood is a sequence timer. It
+rises with full_drive and says nothing about the output's level by itself.
+
+RESULTS_SECTION
+
+6. Loop-gain measurement
+========================
+
+The loop is cut between the pass-device drain and the output node, with the
+loop closed and its operating point unchanged (the injection sources are 0 V
+and 0 A at DC). A voltage source in series with the cut gives the voltage
+return ratio Tv, and a current source into the cut node gives the current
+return ratio Ti, in two successive .ac runs. The loop gain follows from
+Middlebrook's combination, equation 12 of "Measuring Loop Gain By Successive
+Voltage And Current Injection At An Arbitrary Impedance Test-Point":
+
+    T = (Ti Tv - 1) / (Ti + Tv + 2)
+
+which holds whatever the impedance ratio at the cut. ledro.loopgain reads the
+two runs, checks that the injections had the expected polarity (a reversed
+source fails the run), and reports the lowest phase margin over all unity
+crossings of T with its frequency.
+
+7. Verification
+===============
+
+The benches below are plain ngspice decks, run by signoff at the typical,
+slow and fast corners of the locked limits. The benches of the analog top
+hold the enables with tie cells, because an operating point of the
+sequencer's latches is not defined; the benches of the macro run the
+synthesized sequencer on the kit's standard-cell transistors.
+
+=============  ===========  =====================================================
+Bench          Circuit      Analysis
+=============  ===========  =====================================================
+regulation     ldo_analog   .dc load sweep 0.1 to 20 mA, mismatch samples
+stability      ldo_analog   two .ac runs, Middlebrook double injection
+psrr           ldo_analog   .ac on vin at 10 kHz, 20 mA
+noise          ldo_analog   .noise 10 Hz to 100 kHz, sparse solver
+load_step      ldo_analog   1 to 20 mA in 100 ns and back, then releases
+startup        bias_cell    enable edge, against a copy started by force
+wakeup         ldo          transient from the en edge
+function       ldo          wake, 0.1, 5, 20, 0.1 mA, sleep, re-wake
+quiescent      ldo          supply currents after wake-up, less the load
+powerdown      ldo          en low, clock running
+vddl_absent    ldo          vin up with vddl at 0 V, then a vddl ramp in reset
+=============  ===========  =====================================================
+
+Sources have a real impedance: vin 0.5 Ohm, vref 10 kOhm, and each logic
+input 10 kOhm and 20 fF ahead of a kit buffer. The load is a current source
+beside an ideal 400 pF, and during wake-up and power-down it follows the
+output below 0.1 V. The schematics carry the kit's wire-load element on their
+main nets, and their junction areas are computed by the kit's MOS model from
+width and finger count. Every figure in this datasheet is from schematic
+runs; no block is drawn yet.
+
+8. Limitations
+==============
+
+LIMITATIONS_SECTION
