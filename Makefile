@@ -8,7 +8,7 @@ CELLS     := pass_device divider error_amp gate_buffer bias_cell level_shifter
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
 
-.PHONY: all schematics netlists sequencer test signoff clean
+.PHONY: all schematics netlists sequencer test signoff plots clean
 
 all: netlists sequencer
 
@@ -56,6 +56,10 @@ signoff: all
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
 	done
+
+# datasheet curves from the typical-corner runs of the last sign-off
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -20,8 +20,9 @@ vload_set load_set   0 pwl(0 0.1 5u 0.1 6u 5 8.5u 5 9.5u 20 12u 20 13u 0.1)
 
 .control
 set num_threads=1
-save v(vout) v(pgood) v(vddl)
-tran 1n 23.5u 0 10n
+save v(vout) v(pgood) v(vddl) i(vload_meter)
+tran 1n 23.5u 0 5n
+wrdata function.txt v(vout) v(pgood) i(vload_meter)
 
 * worst error while pgood is asserted. Each load ramp and the 2 us after it
 * are left out, because fast load transients are the undershoot row's.

@@ -18,6 +18,7 @@ iload vout 0 pwl(0 1m 3u 1m 3.1u 20m 8u 20m 8.1u 1m 11u 1m 11.1u 20m
 set num_threads=1
 save v(vout) i(vlink) v(vin) v(xdut.xcore.xbuffer.boost)
 tran 0.5n 23u 0 1n
+wrdata load_step.txt v(vout) i(vlink)
 
 * undershoot against the settled output before the step
 meas tran vout_before avg v(vout) from=2.5u to=3u
@@ -32,6 +33,14 @@ let boost_level = boost_idle + 0.5
 meas tran boost_time when boost_drop=$&boost_level cross=1 from=3u to=3.2u
 let boost_trip_ns = (boost_time - 3u) * 1e9
 echo "boost_trip_ns = $&boost_trip_ns"
+
+* highest output after each step up: the boost must not overdrive the pass
+* device into an overshoot
+meas tran step_peak_1 max v(vout) from=3u to=8u
+meas tran step_peak_2 max v(vout) from=11u to=14u
+meas tran step_peak_3 max v(vout) from=17u to=20u
+let step_peak_v = max(step_peak_1, max(step_peak_2, step_peak_3))
+echo "step_peak_v = $&step_peak_v"
 
 * overshoot on the 20 -> 1 mA release
 meas tran vout_high max v(vout) from=8u to=11u

@@ -7,7 +7,10 @@
 * rst_n is held low until 100 ns, so the operating point has every flip-flop
 * reset.
 
+* the rail's own decoupling at the macro; on a bare 0.5 Ohm node gear
+* stalled at clock edges with "trouble with node vin"
 rsupply    vin_source  vin  0.5
+crail      vin         0    100p
 vreference vref_source 0    0.6
 rreference vref_source vref 10k
 

@@ -17,7 +17,7 @@ vload_set load_set   0 0.1
 .control
 set num_threads=1
 save v(vout) i(vsupply) i(vlogic)
-tran 1n 5u 0 10n
+tran 1n 5u 0 5n
 
 * both supplies, averaged over 30 clock periods after reset
 meas tran ivin avg i(vsupply) from=2u to=5u

@@ -18,7 +18,7 @@ vload_set load_set   0 {iload * 1000}
 .control
 set num_threads=1
 save v(vout) i(vsupply) i(vlogic) i(vload_meter)
-tran 1n 8u 0 10n
+tran 1n 8u 0 5n
 
 * ground current of both supplies less the load, after the wake-up
 meas tran ivin avg i(vsupply) from=6u to=8u

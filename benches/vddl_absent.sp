@@ -19,7 +19,7 @@ vload_set load_set   0 0.1
 .control
 set num_threads=1
 save v(vout) i(vsupply)
-tran 1n 8u 0 10n
+tran 1n 8u 0 5n
 
 * the output stays down and vin draws only leakage, before and after the ramp
 let vout_magnitude = abs(v(vout))

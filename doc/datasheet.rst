@@ -121,7 +121,57 @@ off, so a wake-up ramps from the output's present voltage and a quick
 re-enable does not pull a charged domain down. pgood is a sequence timer. It
 rises with full_drive and says nothing about the output's level by itself.
 
-RESULTS_SECTION
+5. Performance
+==============
+
+The figures below are from the second whole sign-off run of the first cut
+(`signoff run signoff/ldo.toml`), on the schematic with junction areas and
+estimated wire loads, at the three corners of the specification: typical
+(tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). The
+step overshoot was read from the load_step waveforms of the same run. No
+block is drawn yet, so no figure is from an extracted layout.
+
+==================================  =========  ========  ========  =========
+Parameter                           Limit      Typical   Slow      Fast
+==================================  =========  ========  ========  =========
+Output error, 10 mismatch draws     <= 3 %     2.30 %    2.52 %    2.51 %
+Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.79 %    0.85 %    1.05 %
+Phase margin, 0.1 mA                >= 45 deg  50.7 deg  59.8 deg  104.6 deg
+Crossover, 0.1 mA                              0.61 MHz  0.77 MHz  0.07 MHz
+Phase margin, 20 mA                 >= 45 deg  70.9 deg  95.9 deg  67.1 deg
+Crossover, 20 mA                               1.89 MHz  0.97 MHz  2.75 MHz
+Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  135.1 mV  200.2 mV  183.3 mV
+Peak after the step up              <= 1.32 V  1.411 V   1.204 V   1.520 V
+Peak after a release                <= 1.32 V  1.3197 V  1.407 V   1.346 V
+PSRR, 10 kHz, 20 mA                 >= 40 dB   45.3 dB   35.0 dB   50.4 dB
+Wake-up to 2 %, 5 mA                <= 5 us    4.02 us   4.03 us   3.35 us
+Wake-up peak, 5 mA                  <= 1.32 V  1.205 V   1.201 V   1.434 V
+Bias start-up                       <= 1 us    0.21 us   0.27 us   0.18 us
+Quiescent current, 0.1 mA           <= 400 uA  142.7 uA
+Quiescent current, 20 mA            <= 400 uA  258.2 uA
+Powered-down current                <= 2 uA                        1.17 uA
+Output noise, 10 Hz to 100 kHz      <= 80 uV   273 uV    187 uV    313 uV
+==================================  =========  ========  ========  =========
+
+The whole circuit, with the sequencer on the kit's standard-cell transistors,
+wakes, follows 0.1, 5, 20 and 0.1 mA, sleeps and wakes again from a
+half-charged domain. Its worst output error while pgood is high, leaving out
+each load ramp and the 2 us after it, is 1.62 % at typical, 3.32 % at slow
+and 2.01 % at fast. The slow figure is a re-wake, where pgood rises with the
+output at 1.160 V.
+
+.. image:: img/function.png
+
+The loop gain below is T = (Ti Tv - 1)/(Ti + Tv + 2) from the stability
+bench at typical.
+
+.. image:: img/loop_gain.png
+
+The load step below runs 1 to 20 to 1 mA, then 20 to 5 and 20 to 10 mA
+releases, each edge 100 ns, at typical.
+
+.. image:: img/load_step.png
+
 
 6. Loop-gain measurement
 ========================
@@ -166,8 +216,9 @@ powerdown      ldo          en low, clock running
 vddl_absent    ldo          vin up with vddl at 0 V, then a vddl ramp in reset
 =============  ===========  =====================================================
 
-Sources have a real impedance: vin 0.5 Ohm, vref 10 kOhm, and each logic
-input 10 kOhm and 20 fF ahead of a kit buffer. The load is a current source
+Sources have a real impedance: vin 0.5 Ohm (with 100 pF of rail decoupling
+in the macro benches), vref 10 kOhm, and each logic input 10 kOhm and 20 fF
+ahead of a kit buffer. The load is a current source
 beside an ideal 400 pF, and during wake-up and power-down it follows the
 output below 0.1 V. The schematics carry the kit's wire-load element on their
 main nets, and their junction areas are computed by the kit's MOS model from
@@ -177,4 +228,19 @@ runs; no block is drawn yet.
 8. Limitations
 ==============
 
-LIMITATIONS_SECTION
+The first cut has the open items below. Each is a row of signoff/pending,
+which CI prints.
+
+- After a step or ramp up, the droop boost overdrives the pass device. The
+  output peaks at 1.41 V after the 1 to 20 mA step at typical, and after a
+  0.1 to 5 mA ramp the overshoot shunt rings near 40 MHz between 1.15 and
+  1.38 V for about 200 ns.
+- The undershoot, PSRR and release and wake-up peaks miss at the slow or fast
+  corner, as the table in section 5 shows.
+- At the slow corner, pgood can rise before a re-wake from a half-charged
+  domain has settled, because it is a sequence timer.
+- Output noise is about 3.5 times the stretch goal of 80 uV.
+- No block is drawn. The regulation core's layout, its extraction and the
+  extracted runs, the loop model, the sequencer's self-checking bench, reset
+  test and OpenROAD flow, and the planted layout, model and logic faults come
+  later.

@@ -92,6 +92,31 @@ typical corner unless a corner is named.
    With both comparator inputs at 0 V in OFF and BIAS the shunt gate sat at
    0.8 V. A switch on amp_en_b holds it at 0 V while the loop is off.
 
+1.14 Ringing after a ramp from light load (open)
+   In the function bench the 0.1 to 5 mA ramp of 1 us starts on the 0.1 mA
+   loop, whose crossover is near 0.6 MHz, so the output falls about 120 mV in
+   the first 150 ns and the droop boost fires. Its charge lands on Cz and
+   drives the pass gate from 1.25 to 0.87 V, well past the 1 mA that the load
+   then draws. The output rises to 1.38 V at typical and the overshoot path
+   takes over: its slope detector is switched by a level comparator, and the
+   pair rings near 40 MHz between 1.15 and 1.38 V for about 200 ns. In a copy
+   of the function bench cut at 6.6 us, with the shunt disconnected, the same
+   ramp became a relaxation oscillation between 1.05 and 1.77 V, the cycle of
+   review case R2-1 started from a ramp instead of a release. The level gate
+   keeps the boost from firing above the reference, but not from firing into
+   a load far below what it drives. No fix is built yet. The boost charge has
+   to be bounded by the load (for example scaled by the pass replica) and the
+   slope path has to act without a level switch. The rows ramp_overshoot and
+   ramp_dip hold the case and are pending.
+
+   The load_step bench shows the same overdrive after its steps up: the
+   output peaks at 1.41 V at typical (row step_overshoot). A first attempt
+   changed only the boost's size, in copies of the load_step bench at
+   typical. A 1:6 mirror gave 151 mV of undershoot and a 1.374 V peak, a 1:4
+   mirror 206 mV and 1.351 V, and a 6 uA detector threshold in place of 4 uA
+   136 mV and 1.412 V. No size meets both 150 mV and 1.32 V, so the mirror
+   stays 1:8 and the peak is not set by the boost's gain alone.
+
 2. Bias cell and level shifter
 ==============================
 
@@ -155,3 +180,27 @@ typical corner unless a corner is named.
    The function bench compared pgood with half of v(vddl) but saved only
    v(vout) and v(pgood), so every measure failed after a complete run. The
    bench saves v(vddl) now.
+
+3.8 Stalls at clock edges in the whole sign-off run
+   The first whole sign-off run stalled with "timestep too small" in five
+   macro runs, each exactly at a rising clock edge: wake-up and quiescent at
+   0.1 mA (typical, 4.0 us, and fast, 2.4 us, node vin) and the function
+   scenario (typical 15.7 us at the bias cell's start node, slow 22.3 us at
+   vin). Changing reltol to 1e-3 or chgtol moved the stall earlier, to the
+   clock buffer's inner node, and itl4=100 or a sine clock did not help. The
+   macro benches now give vin 100 pF of rail decoupling behind its 0.5 Ohm and
+   limit the step to 5 ns. Rerun one at a time, the decoupling alone cleared
+   the three 0.1 mA stalls and the typical function run, and the slow function
+   run (which with the decoupling alone still stalled at 20.9 us) needed the
+   5 ns limit as well. Trapezoidal integration in place of the 5 ns limit
+   also cleared it, but the options are shared by every bench, so gear stays.
+
+3.9 pgood ahead of a slow re-wake (open)
+   In the function scenario at the slow corner, the output drains from 0.71 V
+   to about 0.2 V through BIAS, because the 0.1 mA load keeps drawing while
+   the pass device is still off, and the soft-start ramp then starts from
+   there. pgood, a timer of 36 cycles, rose 3.9 us after en with the output at
+   1.160 V, so the function figure is 3.32 % at slow (row function_corners,
+   pending). The first wake at slow ends at 1.178 V when pgood rises. A longer
+   SOFT, or a pgood that also waits for fb, is the likely fix and has not been
+   tried.

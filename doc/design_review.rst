@@ -91,4 +91,8 @@ the locked limits (specification rows).
      - high
      - The boost is gated by a comparator that opens only while fb is 7 mV or more below the ramped reference, so it cannot fire while the output is above its target. An overshoot path (comparator and rising-slope detector into a 1:400 shunt on vout, gated the other way) and an unwind of the integrator take the output back down.
      - Project row release_recovery (bench load_step, 20 to 5 mA and 20 to
-       10 mA releases); project rows release_dip (lowest output after the releases at least 1.164 V), release_overshoot (highest at most 1.32 V)
+       10 mA releases); project rows release_dip (lowest output after the releases at least 1.164 V), release_overshoot (highest at most 1.32 V).
+       Still open: the same overdrive after a step or ramp up, where the boost
+       may fire because the output is below its target. Project rows
+       step_overshoot (bench load_step) and ramp_overshoot and ramp_dip
+       (bench function) hold it and are pending (design notes 1.14).

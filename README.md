@@ -31,7 +31,55 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-RESULTS_TABLE
+The table below gives each row of the specification and of the project's
+own review with its figure at the three corners. Every figure is from the
+schematic (no block is drawn yet), from the second whole `signoff run
+signoff/ldo.toml` of the first cut, except the step overshoot, which was read
+from that run's load_step waveforms and added as a row after it. Corners are
+typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V,
+105 C).
+
+| Row                          | Limit         | Typical  | Slow     | Fast     | Status  |
+|------------------------------|---------------|----------|----------|----------|---------|
+| vout_accuracy (10 mismatch samples) | at most 3 %  | 2.30 %   | 2.52 %   | 2.51 %   | met     |
+| vout_accuracy_range (1.6/2.0 V, -20/105 C) | at most 3 % | 0.79 % | 0.85 % | 1.05 % | met |
+| function_typical             | at most 3 %   | 1.62 %   |          |          | met     |
+| function_corners             | at most 3 %   | 1.62 %   | 3.32 %   | 2.01 %   | pending |
+| phase_margin, 0.1 mA         | at least 45 deg | 50.7 deg | 59.8 deg | 104.6 deg | met  |
+| phase_margin, 20 mA          | at least 45 deg | 70.9 deg | 95.9 deg | 67.1 deg  | met  |
+| bias_startup                 | at most 1 us  | 0.21 us  | 0.27 us  | 0.18 us  | met     |
+| undershoot, 1 to 20 mA       | at most 150 mV | 135.1 mV | 200.2 mV | 183.3 mV | pending |
+| wakeup_time, 5 mA            | at most 5 us  | 4.02 us  | 4.03 us  | 3.35 us  | met     |
+| wakeup_overshoot, 5 mA       | at most 1.32 V | 1.205 V | 1.201 V  | 1.434 V  | pending |
+| psrr, 10 kHz, 20 mA          | at least 40 dB | 45.3 dB | 35.0 dB  | 50.4 dB  | pending |
+| quiescent_current, 0.1 mA    | at most 400 uA | 142.7 uA |         |          | met     |
+| quiescent_current, 20 mA     | at most 400 uA | 258.2 uA |         |          | met     |
+| powerdown_current            | at most 2 uA  |          |          | 1.17 uA  | met     |
+| output_noise (stretch)       | at most 80 uV | 273 uV   | 187 uV   | 313 uV   | missed, gates nothing |
+| wakeup_time_load_ends, 0.1 / 20 mA | at most 5 us | 3.67 / 4.07 us | 4.02 / 4.57 us | 3.52 / 4.09 us | met |
+| wakeup_overshoot_load_ends, 0.1 / 20 mA | at most 1.32 V | 1.209 / 1.256 V | 1.208 / 1.261 V | 1.234 / 1.262 V | met |
+| rewake_time                  | at most 5 us  | 3.53 us  | 4.11 us  | 3.97 us  | met     |
+| rewake_overshoot             | at most 1.32 V | 1.210 V | 1.202 V  | 1.229 V  | met     |
+| boost_trip                   | at most 20 ns | 9.4 ns   | 13.3 ns  | 10.3 ns  | met     |
+| step_overshoot               | at most 1.32 V | 1.411 V | 1.204 V  | 1.520 V  | pending |
+| release_recovery             | at most 2 us  | 0.34 us  | 0.37 us  | 0.53 us  | met     |
+| release_dip                  | at least 1.164 V | 1.201 V | 1.185 V | 1.168 V | met    |
+| release_overshoot            | at most 1.32 V | 1.3197 V | 1.407 V  | 1.346 V  | pending |
+| ramp_overshoot               | at most 1.32 V | 1.381 V | 1.344 V  | 1.498 V  | pending |
+| ramp_dip                     | at least 1.05 V | 1.082 V | 1.027 V | 1.036 V  | pending |
+| vddl_absent_output           | at most 0.1 V | 6.4 mV   | 6.7 mV   | 1.8 mV   | met     |
+| vddl_absent_current          | at most 2 uA  | 1.3 nA   | 0.9 nA   | 93 nA    | met     |
+
+The planted fault bias_no_startup (the bias cell's start-up device tied off)
+makes bias_startup fail in the same run, so the row catches it. The rows
+model_undershoot, logic_bench, logic_reset, flow_routing, flow_setup and
+flow_hold have nothing to measure yet.
+
+![Loop gain at 0.1 and 20 mA](doc/img/loop_gain.png)
+
+![Function scenario](doc/img/function.png)
+
+![Load step and releases](doc/img/load_step.png)
 
 ## Use
 
@@ -43,18 +91,21 @@ machine and `python3 -m pip install -r requirements.txt` has run:
 | `make test`   | the project's own tests (pytest), the loop-gain code among them |
 | `make signoff`| builds the schematics, netlists and the sequencer from source, then runs `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` is what CI runs: it installs the packages it needs, then runs
-both commands above and prints signoff/pending. A whole sign-off takes about
-half an hour on 8 cores. While designing, one bench at one corner runs as
+`make plots` redraws the curves in doc/img from the typical-corner runs of
+the last sign-off (it needs matplotlib, in requirements.txt).
+`bash .ci/run` is what CI runs: it installs the packages it needs, builds
+everything from source, runs `make test`, then `signoff run` on every
+configuration, and prints signoff/pending. A whole sign-off took about 20
+minutes on 8 cores. While designing, one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
 ## Tools
 
 The flow needs `signoff` (the project's sign-off command), ngspice, xschem,
-yosys (with read_slang built in), Icarus Verilog, Python 3 with numpy and
-pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the sign-off:
-its last line is SIGNOFF PASS, OPEN or FAIL, and only SIGNOFF PASS is signed
-off. OPEN means that everything that failed is listed in signoff/pending.
+yosys (with read_slang built in), Python 3 with numpy and pytest, and the
+IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the sign-off: its last line is
+SIGNOFF PASS, OPEN or FAIL, and only SIGNOFF PASS is signed off. OPEN means
+that everything that failed is listed in signoff/pending.
 
 ## Repository
 
@@ -73,4 +124,16 @@ off. OPEN means that everything that failed is listed in signoff/pending.
 
 ## Pending
 
-PENDING_TEXT
+Everything not met or not built is listed in signoff/pending, which CI
+prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short:
+
+- Rows missed on the schematic: function_corners (slow re-wake), undershoot,
+  wakeup_overshoot, psrr, release_overshoot, step_overshoot, ramp_overshoot
+  and ramp_dip, with their best figures in the table above.
+- The boost overdrives the pass device after a step or ramp up, and the
+  overshoot shunt then rings (doc/design_notes.rst, note 1.14). This is the
+  main open design item.
+- Not built yet: the Python loop model and its comparison row, the layout of
+  the regulation core and the extracted runs, the sequencer's self-checking
+  bench, reset test and OpenROAD flow, the planted model, layout and logic
+  faults, and the kit-rules script.
