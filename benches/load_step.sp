@@ -20,10 +20,15 @@ save v(vout) i(vlink) v(vin) v(xdut.xcore.xbuffer.boost)
 tran 0.5n 23u 0 1n
 wrdata load_step.txt v(vout) i(vlink)
 
-* undershoot against the settled output before the step
+* undershoot against the settled output before each 1 -> 20 mA step; the
+* second step follows a release, and the worse of the two counts
 meas tran vout_before avg v(vout) from=2.5u to=3u
 meas tran vout_low min v(vout) from=3u to=6u
-let undershoot_mv = 1000 * (vout_before - vout_low)
+meas tran vout_before_2 avg v(vout) from=10.5u to=11u
+meas tran vout_low_2 min v(vout) from=11u to=14u
+let undershoot_1 = 1000 * (vout_before - vout_low)
+let undershoot_2 = 1000 * (vout_before_2 - vout_low_2)
+let undershoot_mv = max(undershoot_1, undershoot_2)
 echo "undershoot_mv = $&undershoot_mv"
 
 * boost detector trip: its output node falls 0.5 V below its idle level

@@ -128,8 +128,11 @@ The figures below are from the second whole sign-off run of the first cut
 (`signoff run signoff/ldo.toml`), on the schematic with junction areas and
 estimated wire loads, at the three corners of the specification: typical
 (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). The
-step overshoot was read from the load_step waveforms of the same run. No
-block is drawn yet, so no figure is from an extracted layout.
+step overshoot and the undershoot of the second 1 to 20 mA step were read
+from the load_step waveforms of the same run. The undershoot is the worse of
+the two steps. At typical the first gives 135.1 mV and the second, which
+comes 3 us after a release while the output is still at 1.210 V, gives
+150.1 mV. No block is drawn yet, so no figure is from an extracted layout.
 
 ==================================  =========  ========  ========  =========
 Parameter                           Limit      Typical   Slow      Fast
@@ -140,7 +143,7 @@ Phase margin, 0.1 mA                >= 45 deg  50.7 deg  59.8 deg  104.6 deg
 Crossover, 0.1 mA                              0.61 MHz  0.77 MHz  0.07 MHz
 Phase margin, 20 mA                 >= 45 deg  70.9 deg  95.9 deg  67.1 deg
 Crossover, 20 mA                               1.89 MHz  0.97 MHz  2.75 MHz
-Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  135.1 mV  200.2 mV  183.3 mV
+Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  150.1 mV  200.2 mV  185.4 mV
 Peak after the step up              <= 1.32 V  1.411 V   1.204 V   1.520 V
 Peak after a release                <= 1.32 V  1.3197 V  1.407 V   1.346 V
 PSRR, 10 kHz, 20 mA                 >= 40 dB   45.3 dB   35.0 dB   50.4 dB
@@ -235,8 +238,9 @@ which CI prints.
   output peaks at 1.41 V after the 1 to 20 mA step at typical, and after a
   0.1 to 5 mA ramp the overshoot shunt rings near 40 MHz between 1.15 and
   1.38 V for about 200 ns.
-- The undershoot, PSRR and release and wake-up peaks miss at the slow or fast
-  corner, as the table in section 5 shows.
+- The undershoot misses at every corner, at typical by 0.1 mV on the step
+  that follows a release. PSRR and the release and wake-up peaks miss at the
+  slow or fast corner, as the table in section 5 shows.
 - At the slow corner, pgood can rise before a re-wake from a half-charged
   domain has settled, because it is a sequence timer.
 - Output noise is about 3.5 times the stretch goal of 80 uV.

@@ -117,6 +117,14 @@ typical corner unless a corner is named.
    136 mV and 1.412 V. No size meets both 150 mV and 1.32 V, so the mirror
    stays 1:8 and the peak is not set by the boost's gain alone.
 
+1.15 Undershoot of a step that follows a release
+   The load_step bench first took its undershoot from the first 1 to 20 mA
+   step only, 135.1 mV at typical. Its second, identical step comes 3 us
+   after a 20 to 1 mA release, while the output is still at 1.210 V and the
+   integrator is still unwinding, and falls to 1.060 V, 150.1 mV. The bench
+   now reports the worse of the two steps, so the row misses at typical by
+   0.1 mV and is pending.
+
 2. Bias cell and level shifter
 ==============================
 

@@ -34,7 +34,8 @@ def waveform(path, count):
 
 
 def stamp(figure, text):
-    figure.text(0.99, 0.01, text, ha="right", va="bottom", fontsize=7, color="0.4")
+    figure.text(0.99, 0.01, "scripts/plots.py from " + text, ha="right", va="bottom", fontsize=7,
+                color="0.4")
 
 
 # -----------------------------------------------------------------------------

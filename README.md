@@ -35,7 +35,9 @@ The table below gives each row of the specification and of the project's
 own review with its figure at the three corners. Every figure is from the
 schematic (no block is drawn yet), from the second whole `signoff run
 signoff/ldo.toml` of the first cut, except the step overshoot, which was read
-from that run's load_step waveforms and added as a row after it. Corners are
+from that run's load_step waveforms and added as a row after it, and the
+undershoot, which the bench now takes as the worse of its two 1 to 20 mA
+steps (the run measured only the first: 135.1, 200.2 and 183.3 mV). Corners are
 typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V,
 105 C).
 
@@ -48,7 +50,7 @@ typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V,
 | phase_margin, 0.1 mA         | at least 45 deg | 50.7 deg | 59.8 deg | 104.6 deg | met  |
 | phase_margin, 20 mA          | at least 45 deg | 70.9 deg | 95.9 deg | 67.1 deg  | met  |
 | bias_startup                 | at most 1 us  | 0.21 us  | 0.27 us  | 0.18 us  | met     |
-| undershoot, 1 to 20 mA       | at most 150 mV | 135.1 mV | 200.2 mV | 183.3 mV | pending |
+| undershoot, 1 to 20 mA (worse of two steps) | at most 150 mV | 150.1 mV | 200.2 mV | 185.4 mV | pending |
 | wakeup_time, 5 mA            | at most 5 us  | 4.02 us  | 4.03 us  | 3.35 us  | met     |
 | wakeup_overshoot, 5 mA       | at most 1.32 V | 1.205 V | 1.201 V  | 1.434 V  | pending |
 | psrr, 10 kHz, 20 mA          | at least 40 dB | 45.3 dB | 35.0 dB  | 50.4 dB  | pending |
@@ -115,7 +117,7 @@ that everything that failed is listed in signoff/pending.
 | xschem/                | leaf cells as xschem schematics (generated, committed) |
 | spice/                 | hand-written SPICE levels: core, ldo_analog, ldo |
 | rtl/                   | the sequencer in SystemVerilog |
-| scripts/               | synthesis script and gate-level-to-SPICE converter |
+| scripts/               | synthesis script, gate-level-to-SPICE converter, datasheet plots |
 | ledro/                 | Python product code: Middlebrook loop gain |
 | benches/               | ngspice testbenches, one per figure group |
 | signoff/               | sign-off configuration, locked limits, pending list |
@@ -131,7 +133,7 @@ prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short:
   wakeup_overshoot, psrr, release_overshoot, step_overshoot, ramp_overshoot
   and ramp_dip, with their best figures in the table above.
 - The boost overdrives the pass device after a step or ramp up, and the
-  overshoot shunt then rings (doc/design_notes.rst, note 1.14). This is the
+  overshoot shunt then rings (design notes, section 1.14). This is the
   main open design item.
 - Not built yet: the Python loop model and its comparison row, the layout of
   the regulation core and the extracted runs, the sequencer's self-checking
