@@ -117,6 +117,18 @@ typical corner unless a corner is named.
    136 mV and 1.412 V. No size meets both 150 mV and 1.32 V, so the mirror
    stays 1:8 and the peak is not set by the boost's gain alone.
 
+   The internal nodes of the second 1 to 20 mA step at typical (a copy of
+   the load_step bench that saves them) show the cycle. The output falls
+   150 mV in the first 25 ns of the ramp, while the load is still near 6 mA.
+   The boost brings the pass current to 20 mA by 11.03 us, when the load is
+   9 mA, so the output rises to 1.40 V. The slope path drives the shunt gate
+   to 1.3 V and pulls the output back below its target while the load is
+   still rising, and the boost fires a second time at 11.10 us, which takes
+   the pass current to 38 mA and the output to 1.41 V. Both fast paths act
+   as switches on the slope of vout, and together they ring for about
+   150 ns. The fix has to make at least one of them act in proportion to the
+   output error, not to its slope alone.
+
 1.15 Undershoot of a step that follows a release
    The load_step bench first took its undershoot from the first 1 to 20 mA
    step only, 135.1 mV at typical. Its second, identical step comes 3 us
