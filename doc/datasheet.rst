@@ -124,15 +124,14 @@ rises with full_drive and says nothing about the output's level by itself.
 5. Performance
 ==============
 
-The figures below are from the second whole sign-off run of the first cut
-(`signoff run signoff/ldo.toml`), on the schematic with junction areas and
-estimated wire loads, at the three corners of the specification: typical
-(tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). The
-step overshoot and the undershoot of the second 1 to 20 mA step were read
-from the load_step waveforms of the same run. The undershoot is the worse of
-the two steps. At typical the first gives 135.1 mV and the second, which
-comes 3 us after a release while the output is still at 1.210 V, gives
-150.1 mV. No block is drawn yet, so no figure is from an extracted layout.
+The figures below are from `signoff run signoff/ldo.toml` as `.ci/run` ran
+it on a clean clone of the first cut, on the schematic with junction areas
+and estimated wire loads, at the three corners of the specification: typical
+(tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). No
+block is drawn yet, so no figure is from an extracted layout. The undershoot
+is the worse of two 1 to 20 mA steps. At typical the first gives 135.1 mV
+and the second, which comes 3 us after a release while the output is still
+at 1.210 V, gives 150.1 mV.
 
 ==================================  =========  ========  ========  =========
 Parameter                           Limit      Typical   Slow      Fast

@@ -33,13 +33,9 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The table below gives each row of the specification and of the project's
 own review with its figure at the three corners. Every figure is from the
-schematic (no block is drawn yet), from the second whole `signoff run
-signoff/ldo.toml` of the first cut, except the step overshoot, which was read
-from that run's load_step waveforms and added as a row after it, and the
-undershoot, which the bench now takes as the worse of its two 1 to 20 mA
-steps (the run measured only the first: 135.1, 200.2 and 183.3 mV). Corners are
-typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V,
-105 C).
+schematic (no block is drawn yet), from `signoff run signoff/ldo.toml` as
+`.ci/run` ran it on a clean clone of the first cut. Corners are typical (tt,
+1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C).
 
 | Row                          | Limit         | Typical  | Slow     | Fast     | Status  |
 |------------------------------|---------------|----------|----------|----------|---------|
