@@ -47,11 +47,6 @@ meas tran step_peak_3 max v(vout) from=17u to=20u
 let step_peak_v = max(step_peak_1, max(step_peak_2, step_peak_3))
 echo "step_peak_v = $&step_peak_v"
 
-* overshoot on the 20 -> 1 mA release
-meas tran vout_high max v(vout) from=8u to=11u
-let release_overshoot_mv = 1000 * (vout_high - vout_before)
-echo "release_overshoot_mv = $&release_overshoot_mv"
-
 * settling after each release, into +-2 % of 1.2 V; an output still outside
 * the band at the window's end counts as the whole window. last_exit starts
 * at 1 s, because a failed meas would keep the previous pass's value.

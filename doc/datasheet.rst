@@ -234,9 +234,10 @@ The first cut has the open items below. Each is a row of signoff/pending,
 which CI prints.
 
 - After a step or ramp up, the droop boost overdrives the pass device. The
-  output peaks at 1.41 V after the 1 to 20 mA step at typical, and after a
-  0.1 to 5 mA ramp the overshoot shunt rings near 40 MHz between 1.15 and
-  1.38 V for about 200 ns.
+  output peaks at 1.41 V after the 1 to 20 mA step at typical (load_step,
+  clean-clone CI run), and after a 0.1 to 5 mA ramp the overshoot shunt rings
+  near 40 MHz between 1.15 and 1.38 V for about 200 ns (a copy of the
+  function bench cut at 6.6 us, typical, schematic).
 - The undershoot misses at every corner, at typical by 0.1 mV on the step
   that follows a release. PSRR and the release and wake-up peaks miss at the
   slow or fast corner, as the table in section 5 shows.

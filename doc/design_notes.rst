@@ -1,10 +1,13 @@
-=========================================
+============================================
 Ledro design notes: failures and their fixes
-=========================================
+============================================
 
 Each design failure met while building the first cut is listed below with
-its cause and its fix, block by block. Figures are from schematic runs at the
-typical corner unless a corner is named.
+its cause and its fix, block by block. Every figure is from the schematic, at
+the typical corner unless a corner is named. Notes 1.1 to 3.7 give figures
+measured on the block's own bench (the bench of the row named, or the block's
+test deck while it was designed) on the schematic of that moment; they were
+not rerun on the final design. Notes 1.14 to 3.9 name their runs.
 
 1. Regulation core
 ==================

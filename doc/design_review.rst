@@ -9,7 +9,11 @@ The plan of the regulator was reviewed before design work, and a second
 reading of the plan added case R2-1. The table below gives each finding with
 its failing case, its severity, the fix as built and the row, bench or test
 that covers it. Rows named here are in signoff/ldo.toml (project rows) or in
-the locked limits (specification rows).
+the locked limits (specification rows). The figures of the failing cases are
+those of the review of the plan (time-stepped models and hand budgets), except
+R2-1, which was read from the plan. The figures of the fixes are schematic
+figures from the blocks' benches while they were designed (see the design
+notes) and, for leakage, from the powerdown bench of the clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
