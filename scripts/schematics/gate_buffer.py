@@ -6,13 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schlib import Sheet
-
-
-def rppd_length(kohm, width=0.5):
-    """rppd body length in um for a resistance, 260 Ohm per square"""
-    return "%.1fu" % (kohm * 1000 * (width + 0.006) / 260)
-
+from schlib import Sheet, rppd_length
 
 LIMIT_UNITS = 520
 SLICE_RATIO = 200

@@ -4,6 +4,11 @@ PR = "sg13g2_pr/"
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 
+def rppd_length(kohm, width=0.5):
+    """rppd body length in um for a resistance, 260 Ohm per square"""
+    return "%.1fu" % (kohm * 1000 * (width + 0.006) / 260)
+
+
 class Sheet:
     def __init__(self):
         self.lines = []
