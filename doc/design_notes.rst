@@ -227,3 +227,10 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    pending). The first wake at slow ends at 1.178 V when pgood rises. A longer
    SOFT, or a pgood that also waits for fb, is the likely fix and has not been
    tried.
+
+3.10 Corner misses not analysed yet (open)
+   The clean-clone CI run of the first cut misses four rows at a corner for
+   causes not yet looked into: undershoot at slow and fast (200.2 and
+   185.4 mV), PSRR at slow (35.0 dB), the wake-up peak at fast (1.434 V at
+   5 mA) and the release peak at slow and fast (1.407 and 1.346 V). No fix
+   has been tried. Each is a pending row with these figures.
