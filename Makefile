@@ -8,18 +8,13 @@ CELLS     := pass_device divider error_amp gate_buffer bias_cell level_shifter
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
 
-.PHONY: all schematics netlists sequencer test signoff plots clean
+.PHONY: all netlists sequencer test signoff plots clean
 
 all: netlists sequencer
 
 # -----------------------------------------------------------------------------
-# Leaf cells: schematics typed out by their scripts, netlists from xschem
+# Leaf cells: netlists from the xschem schematics
 # -----------------------------------------------------------------------------
-
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: scripts/schematics/%.py scripts/schematics/schlib.py
-	$(PYTHON) $< $@
 
 netlists: $(NETLISTS)
 

@@ -26,9 +26,8 @@ the bias cell, never the pass current alone.
 
 The macro contains the blocks below. Every analog device is an sg13_hv
 transistor, an rppd resistor or a MIM capacitor of the kit, because every
-block sits on the input rail. Leaf cells are xschem schematics typed out by
-the scripts in scripts/schematics, and the levels above them are hand-written
-SPICE.
+block sits on the input rail. Leaf cells are xschem schematics, and the
+levels above them are hand-written SPICE.
 
 =============  ==================  ==========================================================
 Block          Cell                Topology

@@ -109,8 +109,7 @@ that everything that failed is listed in signoff/pending.
 
 | Path                   | Contents |
 |------------------------|----------|
-| scripts/schematics/    | the scripts that type out the leaf-cell schematics |
-| xschem/                | leaf cells as xschem schematics (generated, committed) |
+| xschem/                | leaf cells as xschem schematics, the sources of the netlists |
 | spice/                 | hand-written SPICE levels: core, ldo_analog, ldo |
 | rtl/                   | the sequencer in SystemVerilog |
 | scripts/               | synthesis script, gate-level-to-SPICE converter, datasheet plots |
