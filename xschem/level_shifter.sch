@@ -6,19 +6,136 @@ S {}
 E {}
 T {==============================================================
 level_shifter.sch    vddl to vin level shifter with vddl detector
-==============================================================} -700 -560 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -650 -300 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} -650 -250 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -650 -200 0 0 {name=p3 lab=vddl}
-C {devices/ipin.sym} -650 -150 0 0 {name=p4 lab=in}
-C {devices/opin.sym} -650 -100 0 0 {name=p5 lab=out}
-C {devices/opin.sym} -650 -50 0 0 {name=p6 lab=out_b}
-T {---- input inverter on vddl ----} -40 -380 0 0 0.3 0.3 {}
-T {---- cross-coupled latch ----} 410 -380 0 0 0.3 0.3 {}
-T {---- output inverters ----} 1360 -380 0 0 0.3 0.3 {}
-T {---- vddl-present detector ----} -40 320 0 0 0.3 0.3 {}
-T {---- estimated wire load ----} 1360 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPI
+==============================================================} -500 -620 0 0 0.4 0.4 {}
+T {input inverter (vddl)} -500 -460 0 0 0.3 0.3 {}
+T {cross-coupled latch} -60 -460 0 0 0.3 0.3 {}
+T {output inverters} 560 -460 0 0 0.3 0.3 {}
+T {vddl-present detector} -220 280 0 0 0.3 0.3 {}
+N -500 -400 910 -400 {lab=vin}
+N -500 200 910 200 {lab=vss}
+N -500 -320 -310 -320 {lab=vddl}
+N -360 -320 -360 -270 {lab=vddl}
+N -360 -240 -310 -240 {lab=vddl}
+N -310 -240 -310 -320 {lab=vddl}
+N -500 -160 -400 -160 {lab=in}
+N -400 -240 -400 -80 {lab=in}
+N -360 -210 -360 -110 {lab=in_b}
+N -360 -160 -240 -160 {lab=in_b}
+N -360 -50 -360 200 {lab=vss}
+N -360 -80 -310 -80 {lab=vss}
+N -310 -80 -310 200 {lab=vss}
+N -280 -100 -280 200 {lab=vss}
+N -20 -400 -20 -330 {lab=vin}
+N -20 -300 -50 -300 {lab=vin}
+N -50 -300 -50 -400 {lab=vin}
+N 220 -400 220 -330 {lab=vin}
+N 220 -300 250 -300 {lab=vin}
+N 250 -300 250 -400 {lab=vin}
+N -20 -270 -20 -90 {lab=left}
+N 220 -270 220 -90 {lab=right}
+N -20 -230 140 -230 {lab=left}
+N 140 -230 140 -300 {lab=left}
+N 140 -300 180 -300 {lab=left}
+N 220 -210 60 -210 {lab=right}
+N 60 -210 60 -300 {lab=right}
+N 60 -300 20 -300 {lab=right}
+N -120 -150 -20 -150 {lab=left}
+N -120 -90 -120 200 {lab=vss}
+N 20 -60 60 -60 {lab=in}
+N 180 -60 140 -60 {lab=in_b}
+N -20 -60 -50 -60 {lab=vss}
+N -50 -60 -50 200 {lab=vss}
+N 220 -60 250 -60 {lab=vss}
+N 250 -60 250 200 {lab=vss}
+N -20 -30 -20 0 {lab=tail}
+N 220 -30 220 0 {lab=tail}
+N -20 0 220 0 {lab=tail}
+N 100 0 100 30 {lab=tail}
+N 60 60 20 60 {lab=vddl_ok}
+N 100 90 100 200 {lab=vss}
+N 100 60 130 60 {lab=vss}
+N 130 60 130 200 {lab=vss}
+N 220 -150 460 -150 {lab=right}
+N 400 -150 400 -90 {lab=right}
+N 360 -60 320 -60 {lab=vddl_low}
+N 400 -30 400 200 {lab=vss}
+N 400 -60 430 -60 {lab=vss}
+N 430 -60 430 200 {lab=vss}
+N 460 -90 460 200 {lab=vss}
+N 620 -400 620 -330 {lab=vin}
+N 620 -300 650 -300 {lab=vin}
+N 650 -300 650 -400 {lab=vin}
+N 580 -300 580 -60 {lab=left}
+N 580 -180 540 -180 {lab=left}
+N 620 -270 620 -90 {lab=out}
+N 620 -180 680 -180 {lab=out}
+N 620 -30 620 200 {lab=vss}
+N 620 -60 650 -60 {lab=vss}
+N 650 -60 650 200 {lab=vss}
+N 880 -400 880 -330 {lab=vin}
+N 880 -300 910 -300 {lab=vin}
+N 910 -300 910 -400 {lab=vin}
+N 840 -300 840 -60 {lab=right}
+N 840 -180 800 -180 {lab=right}
+N 880 -270 880 -90 {lab=out_b}
+N 880 -180 940 -180 {lab=out_b}
+N 880 -30 880 200 {lab=vss}
+N 880 -60 910 -60 {lab=vss}
+N 910 -60 910 200 {lab=vss}
+N -220 340 650 340 {lab=vin}
+N -220 820 700 820 {lab=vss}
+N -140 340 -140 390 {lab=vin}
+N -140 420 -110 420 {lab=vin}
+N -110 420 -110 340 {lab=vin}
+N -180 420 -220 420 {lab=vddl_ok}
+N -140 450 -140 480 {lab=mid}
+N -140 480 20 480 {lab=mid}
+N 20 340 20 390 {lab=vin}
+N 20 420 -10 420 {lab=vin}
+N -10 420 -10 340 {lab=vin}
+N 60 420 80 420 {lab=mid}
+N 80 420 80 480 {lab=mid}
+N 80 480 20 480 {lab=mid}
+N 20 450 20 520 {lab=mid}
+N 20 550 110 550 {lab=vin}
+N 110 550 110 340 {lab=vin}
+N -20 550 -20 690 {lab=vddl}
+N -20 620 -80 620 {lab=vddl}
+N 20 580 20 660 {lab=detect}
+N 20 620 380 620 {lab=detect}
+N 20 720 20 820 {lab=vss}
+N 20 690 50 690 {lab=vss}
+N 50 690 50 820 {lab=vss}
+N 200 340 200 420 {lab=vin}
+N 200 480 200 620 {lab=detect}
+N 280 680 280 820 {lab=vss}
+N 420 340 420 490 {lab=vin}
+N 420 520 450 520 {lab=vin}
+N 450 520 450 340 {lab=vin}
+N 380 520 380 720 {lab=detect}
+N 420 550 420 690 {lab=vddl_ok}
+N 420 620 580 620 {lab=vddl_ok}
+N 420 750 420 820 {lab=vss}
+N 420 720 450 720 {lab=vss}
+N 450 720 450 820 {lab=vss}
+N 500 680 500 820 {lab=vss}
+N 620 340 620 490 {lab=vin}
+N 620 520 650 520 {lab=vin}
+N 650 520 650 340 {lab=vin}
+N 580 520 580 720 {lab=vddl_ok}
+N 620 550 620 690 {lab=vddl_low}
+N 620 620 760 620 {lab=vddl_low}
+N 620 750 620 820 {lab=vss}
+N 620 720 650 720 {lab=vss}
+N 650 720 650 820 {lab=vss}
+N 700 680 700 820 {lab=vss}
+C {devices/iopin.sym} -500 -400 2 0 {name=p1 lab=vin}
+C {devices/iopin.sym} -500 200 2 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -500 -320 2 0 {name=p3 lab=vddl}
+C {devices/ipin.sym} -500 -160 0 0 {name=p4 lab=in}
+C {devices/opin.sym} 680 -180 0 0 {name=p5 lab=out}
+C {devices/opin.sym} 940 -180 0 0 {name=p6 lab=out_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} -380 -240 0 0 {name=MPI
 l=0.45u
 w=1u
 ng=1
@@ -26,12 +143,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -230 2 0 {name=l7 sig_type=std_logic lab=vddl}
-C {devices/lab_pin.sym} 20 -170 2 0 {name=l8 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l9 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 -200 2 0 {name=l10 sig_type=std_logic lab=vddl}
-T {drives MN2 only} -40 -155 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MNI
+T {drives MN2 only} -340 -260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 -80 0 0 {name=MNI
 l=0.45u
 w=0.5u
 ng=1
@@ -39,12 +152,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 70 2 0 {name=l11 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 20 130 2 0 {name=l12 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l13 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 100 2 0 {name=l14 sig_type=std_logic lab=vss}
-T {minimum width} -40 145 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 450 -200 0 0 {name=MP1
+T {minimum width} -440 -20 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} -280 -130 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+T {in_b route} -270 -130 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} -240 -160 2 0 {name=l1 sig_type=std_logic lab=in_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 1 {name=MP1
 l=1u
 w=0.5u
 ng=1
@@ -52,13 +164,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 470 -230 2 0 {name=l15 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 470 -170 2 0 {name=l16 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 430 -200 0 0 {name=l17 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 470 -200 2 0 {name=l18 sig_type=std_logic lab=vin}
 T {long L: weak against MN1 at
-1.08 V gate drive, W_n/W_p = 4} 410 -155 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=MP2
+1.08 V gate drive, W_n/W_p = 4} -230 -370 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MP2
 l=1u
 w=0.5u
 ng=1
@@ -66,12 +174,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -230 2 0 {name=l19 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 720 -170 2 0 {name=l20 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 680 -200 0 0 {name=l21 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 720 -200 2 0 {name=l22 sig_type=std_logic lab=vin}
-T {matched to MP1} 660 -155 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MN1
+T {matched to MP1} 260 -370 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 1 {name=MN1
 l=0.45u
 w=2u
 ng=1
@@ -79,13 +183,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 470 70 2 0 {name=l23 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 470 130 2 0 {name=l24 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 430 100 0 0 {name=l25 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 470 100 2 0 {name=l26 sig_type=std_logic lab=vss}
 T {flips the latch from 1.08 V
-at ss, -20 C and vin 2.0 V} 410 145 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MN2
+at ss, -20 C and vin 2.0 V} -240 -50 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 60 -60 2 0 {name=l2 sig_type=std_logic lab=in}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -60 0 0 {name=MN2
 l=0.45u
 w=2u
 ng=1
@@ -93,12 +194,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 70 2 0 {name=l27 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 720 130 2 0 {name=l28 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 680 100 0 0 {name=l29 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 720 100 2 0 {name=l30 sig_type=std_logic lab=vss}
-T {matched to MN1} 660 145 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 950 100 0 0 {name=MNT
+T {matched to MN1} 260 -20 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 140 -60 0 0 {name=l3 sig_type=std_logic lab=in_b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 60 0 0 {name=MNT
 l=0.45u
 w=4u
 ng=1
@@ -106,13 +204,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 970 70 2 0 {name=l31 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 970 130 2 0 {name=l32 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 930 100 0 0 {name=l33 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_pin.sym} 970 100 2 0 {name=l34 sig_type=std_logic lab=vss}
 T {cuts both pull-downs while vddl
-is low, so in cannot fight MFF} 910 145 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1150 100 0 0 {name=MFF
+is low, so in cannot fight MFF} 140 100 0 0 0.2 0.2 {layer=8}
+C {devices/lab_wire.sym} 40 0 0 0 {name=l4 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 60 0 0 {name=l5 sig_type=std_logic lab=vddl_ok}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -60 0 0 {name=MFF
 l=0.45u
 w=0.5u
 ng=1
@@ -120,12 +216,16 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1170 70 2 0 {name=l35 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 1170 130 2 0 {name=l36 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1130 100 0 0 {name=l37 sig_type=std_logic lab=vddl_low}
-C {devices/lab_pin.sym} 1170 100 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {forces out low while vddl is low} 1110 145 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MPO
+T {forces out low while
+vddl is low} 300 30 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 320 -60 0 0 {name=l6 sig_type=std_logic lab=vddl_low}
+C {sg13g2_pr/cap_cpara.sym} -120 -120 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+T {latch node route} -220 -110 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 460 -120 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+T {latch node route} 470 -120 0 0 0.2 0.2 {layer=8}
+C {devices/lab_wire.sym} 100 -230 0 0 {name=l7 sig_type=std_logic lab=left}
+C {devices/lab_wire.sym} 330 -150 0 0 {name=l8 sig_type=std_logic lab=right}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MPO
 l=0.45u
 w=2u
 ng=1
@@ -133,12 +233,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -230 2 0 {name=l39 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1420 -170 2 0 {name=l40 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l41 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 1420 -200 2 0 {name=l42 sig_type=std_logic lab=vin}
-T {tens of fF within 20 ns} 1360 -155 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=MNO
+T {tens of fF
+within 20 ns} 660 -370 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -60 0 0 {name=MNO
 l=0.45u
 w=1u
 ng=1
@@ -146,12 +243,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 70 2 0 {name=l43 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1420 130 2 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l45 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 1420 100 2 0 {name=l46 sig_type=std_logic lab=vss}
-T {half of MPO for even edges} 1360 145 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1650 -200 0 0 {name=MPOB
+T {half of MPO
+for even edges} 660 -20 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 540 -180 0 0 {name=l9 sig_type=std_logic lab=left}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -300 0 0 {name=MPOB
 l=0.45u
 w=2u
 ng=1
@@ -159,12 +254,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1670 -230 2 0 {name=l47 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1670 -170 2 0 {name=l48 sig_type=std_logic lab=out_b}
-C {devices/lab_pin.sym} 1630 -200 0 0 {name=l49 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 1670 -200 2 0 {name=l50 sig_type=std_logic lab=vin}
-T {tens of fF within 20 ns} 1610 -155 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1650 100 0 0 {name=MNOB
+T {tens of fF
+within 20 ns} 920 -370 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 -60 0 0 {name=MNOB
 l=0.45u
 w=1u
 ng=1
@@ -172,12 +264,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1670 70 2 0 {name=l51 sig_type=std_logic lab=out_b}
-C {devices/lab_pin.sym} 1670 130 2 0 {name=l52 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1630 100 0 0 {name=l53 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 1670 100 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {half of MPOB for even edges} 1610 145 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MPD1
+T {half of MPOB
+for even edges} 920 -20 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 800 -180 0 0 {name=l10 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} -220 340 0 0 {name=l11 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} -220 820 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 420 0 1 {name=MPD1
 l=1u
 w=0.3u
 ng=1
@@ -185,13 +277,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 450 2 0 {name=l55 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 20 510 2 0 {name=l56 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l57 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 20 480 2 0 {name=l58 sig_type=std_logic lab=vin}
 T {diode: the stack stays in weak
-inversion with vddl present} -40 525 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 480 0 0 {name=MPD2
+inversion with vddl present} 100 390 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} -160 420 0 0 {name=MPH
 l=1u
 w=0.3u
 ng=1
@@ -199,13 +287,21 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 270 450 2 0 {name=l59 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 270 510 2 0 {name=l60 sig_type=std_logic lab=detect}
-C {devices/lab_pin.sym} 230 480 0 0 {name=l61 sig_type=std_logic lab=vddl}
-C {devices/lab_pin.sym} 270 480 2 0 {name=l62 sig_type=std_logic lab=vin}
+T {shorts MPD1 while vddl is low:
+holds detect firmly, adds hysteresis} -360 500 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} -220 420 0 0 {name=l13 sig_type=std_logic lab=vddl_ok}
+C {devices/lab_wire.sym} -60 480 0 0 {name=l14 sig_type=std_logic lab=mid}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 550 0 0 {name=MPD2
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
 T {pull-up that vddl turns off,
-nA with vddl present} 210 525 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 780 0 0 {name=MND
+nA with vddl present} -200 560 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 690 0 0 {name=MND
 l=1u
 w=0.5u
 ng=1
@@ -213,37 +309,21 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 750 2 0 {name=l63 sig_type=std_logic lab=detect}
-C {devices/lab_pin.sym} 520 810 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 780 0 0 {name=l65 sig_type=std_logic lab=vddl}
-C {devices/lab_pin.sym} 520 780 2 0 {name=l66 sig_type=std_logic lab=vss}
 T {sets the trip: about 0.7 V
-of vddl rising, 0.3 V falling} 460 825 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 480 0 0 {name=MPH
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 450 2 0 {name=l67 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 520 510 2 0 {name=l68 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 480 480 0 0 {name=l69 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_pin.sym} 520 480 2 0 {name=l70 sig_type=std_logic lab=vin}
-T {shorts MPD1 while vddl is low:
-holds detect firmly, adds hysteresis} 460 525 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 750 480 0 0 {name=C1
+of vddl rising, 0.3 V falling} -200 720 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} -80 620 0 0 {name=l15 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/cap_cmim.sym} 200 450 0 0 {name=C1
 model=cap_cmim
 w=3u
 l=3u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 750 450 2 0 {name=l71 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 750 510 2 0 {name=l72 sig_type=std_logic lab=detect}
 T {holds detect with vin while vin
-rises first, before the pull-up acts} 710 525 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 480 0 0 {name=MPK
+rises first, before the pull-up acts} 210 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 280 650 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+T {detect route} 290 650 0 0 0.2 0.2 {layer=8}
+C {devices/lab_wire.sym} 140 620 0 0 {name=l16 sig_type=std_logic lab=detect}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 520 0 0 {name=MPK
 l=0.45u
 w=1u
 ng=1
@@ -251,12 +331,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 450 2 0 {name=l73 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1020 510 2 0 {name=l74 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_pin.sym} 980 480 0 0 {name=l75 sig_type=std_logic lab=detect}
-C {devices/lab_pin.sym} 1020 480 2 0 {name=l76 sig_type=std_logic lab=vin}
-T {small inverter, threshold near vin/2} 960 525 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 780 0 0 {name=MNK
+T {small inverter,
+threshold near vin/2} 460 470 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 720 0 0 {name=MNK
 l=0.45u
 w=0.5u
 ng=1
@@ -264,12 +341,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 750 2 0 {name=l77 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_pin.sym} 1020 810 2 0 {name=l78 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 780 0 0 {name=l79 sig_type=std_logic lab=detect}
-C {devices/lab_pin.sym} 1020 780 2 0 {name=l80 sig_type=std_logic lab=vss}
-T {minimum width} 960 825 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 480 0 0 {name=MPL
+T {minimum width} 340 760 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 500 650 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+T {vddl_ok route,
+three loads} 510 650 0 0 0.2 0.2 {layer=8}
+C {devices/lab_wire.sym} 540 620 0 0 {name=l17 sig_type=std_logic lab=vddl_ok}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 520 0 0 {name=MPL
 l=0.45u
 w=1u
 ng=1
@@ -277,12 +354,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1270 450 2 0 {name=l81 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1270 510 2 0 {name=l82 sig_type=std_logic lab=vddl_low}
-C {devices/lab_pin.sym} 1230 480 0 0 {name=l83 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_pin.sym} 1270 480 2 0 {name=l84 sig_type=std_logic lab=vin}
-T {drives MFF only} 1210 525 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1250 780 0 0 {name=MNL
+T {drives MFF only} 660 490 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 720 0 0 {name=MNL
 l=0.45u
 w=0.5u
 ng=1
@@ -290,27 +363,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1270 750 2 0 {name=l85 sig_type=std_logic lab=vddl_low}
-C {devices/lab_pin.sym} 1270 810 2 0 {name=l86 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1230 780 0 0 {name=l87 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_pin.sym} 1270 780 2 0 {name=l88 sig_type=std_logic lab=vss}
-T {minimum width} 1210 825 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1400 480 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 450 2 0 {name=l89 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 1400 510 2 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 480 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 450 2 0 {name=l91 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 1600 510 2 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 480 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 450 2 0 {name=l93 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 1800 510 2 0 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 480 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 450 2 0 {name=l95 sig_type=std_logic lab=detect}
-C {devices/lab_pin.sym} 2000 510 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 480 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2200 450 2 0 {name=l97 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_pin.sym} 2200 510 2 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 480 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 450 2 0 {name=l99 sig_type=std_logic lab=vddl_low}
-C {devices/lab_pin.sym} 2400 510 2 0 {name=l100 sig_type=std_logic lab=vss}
-T {Generated by scripts/schematics/level_shifter.py. Edit the script, not this file.} -700 -440 0 0 0.25 0.25 {}
+T {minimum width} 540 760 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 700 650 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+T {vddl_low route} 710 650 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 760 620 2 0 {name=l18 sig_type=std_logic lab=vddl_low}
