@@ -8,7 +8,7 @@ CELLS     := pass_device divider error_amp gate_buffer bias_cell level_shifter
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
 
-.PHONY: all netlists sequencer test signoff plots clean
+.PHONY: all netlists sequencer test signoff plots mismatch crossings clean
 
 all: netlists sequencer
 
@@ -55,6 +55,26 @@ signoff: all
 # datasheet curves from the typical-corner runs of the last sign-off
 plots:
 	$(PYTHON) scripts/plots.py
+
+# -----------------------------------------------------------------------------
+# Longer runs outside CI
+# -----------------------------------------------------------------------------
+
+MISMATCH_SAMPLES := 50
+JOBS             ?= 2
+
+# signoff exits 1 when a sample misses its row, so its status is kept in the
+# log and the summary fails on any sample whose log is missing or broken
+mismatch: all
+	@mkdir -p build/mismatch
+	signoff sim signoff/ldo.toml regulation --corner typical --samples $(MISMATCH_SAMPLES) \
+	    -j $(JOBS) --out build/mismatch/run > build/mismatch/signoff.log 2>&1; \
+	    echo "signoff exit $$?" >> build/mismatch/signoff.log
+	$(PYTHON) -m ledro.mismatch build/mismatch/run --samples $(MISMATCH_SAMPLES) \
+	    --output build/mismatch/report.txt
+
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
