@@ -89,6 +89,14 @@ machine and `python3 -m pip install -r requirements.txt` has run:
 | `make test`   | the project's own tests (pytest), the loop-gain code among them |
 | `make signoff`| builds the schematics, netlists and the sequencer from source, then runs `signoff run` on every configuration in signoff/ |
 
+Two longer runs stay outside CI. Each writes a report under build/ that
+names its run folders, and records failures as well.
+
+| Command          | What it does |
+|------------------|--------------|
+| `make mismatch`  | regulation bench with 50 mismatch samples at typical: mean, sigma and 3-sigma bounds of the output and its error, in build/mismatch/report.txt |
+| `make crossings` | the shortest bench of each block at the range crossings listed in scripts/crossings.toml, in build/crossings/report.txt |
+
 `make plots` redraws the curves in doc/img from the typical-corner runs of
 the last sign-off (it needs matplotlib, in requirements.txt).
 `bash .ci/run` is what CI runs: it installs the packages it needs, builds
@@ -109,11 +117,11 @@ that everything that failed is listed in signoff/pending.
 
 | Path                   | Contents |
 |------------------------|----------|
-| xschem/                | leaf cells as xschem schematics, the sources of the netlists |
+| xschem/                | leaf cells as xschem schematics, the sources of the netlists; the pass device and divider are written by the scripts beside them |
 | spice/                 | hand-written SPICE levels: core, ldo_analog, ldo |
 | rtl/                   | the sequencer in SystemVerilog |
-| scripts/               | synthesis script, gate-level-to-SPICE converter, datasheet plots |
-| ledro/                 | Python product code: Middlebrook loop gain |
+| scripts/               | synthesis script, gate-level-to-SPICE converter, datasheet plots, corner crossings |
+| ledro/                 | Python product code: Middlebrook loop gain, mismatch statistics |
 | benches/               | ngspice testbenches, one per figure group |
 | signoff/               | sign-off configuration, locked limits, pending list |
 | tests/                 | pytest tests, hand-written cases and planted faults |
