@@ -39,7 +39,9 @@ end
 echo "vout_ptp_mv = $&vout_ptp_mv"
 echo "vout_mean_v = $&vout_mean"
 
-* ground current of vin and vddl less the load, averaged over the window
+* ground current of vin and vddl less the load, averaged over the window;
+* the amplifier's and gate buffer's own supply currents are not reached
+* from outside the core, so the whole ground current stands for them
 meas tran ivin avg i(vsupply) from=1u to=2u
 meas tran ivddl avg i(vlogic) from=1u to=2u
 meas tran iload_mean avg i(vmeter) from=1u to=2u
