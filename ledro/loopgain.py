@@ -28,6 +28,9 @@ COLUMNS = 1 + 2 * (len(VOLTAGE_VECTORS) + len(CURRENT_VECTORS))
 TRAILER = "rows"
 
 INJECTION_TOLERANCE = 1e-3
+
+# the supply-rejection row's frequency, where the loop gain is printed too
+SUPPLY_FREQUENCY = 10e3
 LOW_FREQUENCY_PHASE_DEG = 45.0
 
 
@@ -221,11 +224,25 @@ def worst_crossing(frequency, gain):
     return min(found, key=lambda crossing: crossing.phase_margin_deg)
 
 
-def measure(path):
+def gain_at(frequency, gain, at):
+    """|T| in dB at one frequency, interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise LoopGainError(f"{at:.3g} Hz is outside the sweep ({frequency[0]:.3g} to "
+                            f"{frequency[-1]:.3g} Hz)")
+    magnitude_db = 20 * np.log10(np.abs(np.asarray(gain, dtype=complex)))
+    return float(np.interp(math.log(at), np.log(frequency), magnitude_db))
+
+
+def measure(path, at=None):
+    """The worst crossing, and with at also |T| there in dB."""
     data = read_injection(path)
     voltage_ratio, current_ratio = return_ratios(data)
     gain = loop_gain(voltage_ratio, current_ratio)
-    return worst_crossing(data.frequency, gain)
+    crossing = worst_crossing(data.frequency, gain)
+    if at is None:
+        return crossing
+    return crossing, gain_at(data.frequency, gain, at)
 
 
 # -----------------------------------------------------------------------------
@@ -238,12 +255,13 @@ def main():
         print("loopgain: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        crossing = measure(os.path.join(folder, DATA_FILE))
+        crossing, gain_10khz_db = measure(os.path.join(folder, DATA_FILE), SUPPLY_FREQUENCY)
     except LoopGainError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
     print(f"phase_margin_deg = {crossing.phase_margin_deg:.3f}")
     print(f"crossover_mhz = {crossing.frequency / 1e6:.6g}")
+    print(f"loop_gain_10khz_db = {gain_10khz_db:.2f}")
     return 0
 
 

@@ -176,9 +176,11 @@ def test_post_script(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"phase_margin_deg", "crossover_mhz"}
+    assert set(figures) == {"phase_margin_deg", "crossover_mhz", "loop_gain_10khz_db"}
     assert float(figures["phase_margin_deg"]) == pytest.approx(margin, abs=0.5)
     assert float(figures["crossover_mhz"]) == pytest.approx(frequency / 1e6, rel=5e-3)
+    expected_db = 20 * math.log10(abs(analytic_gain(loop, 1e4)))
+    assert float(figures["loop_gain_10khz_db"]) == pytest.approx(expected_db, abs=0.1)
 
 
 # -----------------------------------------------------------------------------
@@ -274,6 +276,19 @@ def test_single_pole_margin_is_90():
     crossing = loopgain.worst_crossing(frequency, gain)
     assert crossing.frequency == pytest.approx(1e6, rel=2e-3)
     assert crossing.phase_margin_deg == pytest.approx(90.0, abs=0.05)
+
+
+@pytest.mark.parametrize("pole, expected_db", [(100.0, 80 - 10 * math.log10(1 + 1e4)), (1e3, 80 - 10 * math.log10(1 + 1e2))])
+def test_gain_at_supply_frequency(pole, expected_db):
+    frequency = np.logspace(-1, 9, 201)
+    gain = 1e4 / (1 + 1j * frequency / pole)
+    assert loopgain.gain_at(frequency, gain, 1e4) == pytest.approx(expected_db, abs=0.05)
+
+
+def test_gain_outside_sweep_fails():
+    frequency = np.logspace(5, 9, 81)
+    with pytest.raises(loopgain.LoopGainError, match="outside the sweep"):
+        loopgain.gain_at(frequency, 1e4 / (1 + 1j * frequency / 100.0), 1e4)
 
 
 # |T| crosses 1 down at 10 Hz, up at 1 kHz and down at 100 kHz; the margins
