@@ -140,6 +140,91 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    now reports the worse of the two steps, so the row misses at typical by
    0.1 mV and is pending.
 
+1.16 Charge case of the load step
+   The 1 to 20 mA edge of 100 ns is a ramp of a = 0.19 mA/ns into 400 pF. If
+   the pass current follows the output error v with a transconductance g and
+   no delay, the error obeys C dv/dt + g v = a t, so v(t) = (a/g)(t - tau
+   (1 - exp(-t/tau))) with tau = C/g. At the ramp's end (t = 100 ns) g =
+   0.13 S gives tau = 3.1 ns and v = 142 mV, and g = 0.1 S gives 186 mV. With
+   no response at all the output falls 148 mV in the first 25 ns, when the
+   load has risen by only 4.75 mA. So the fast path must reach about 0.13 S
+   within about 20 ns of the edge. Through the 1:200 diode slice this is
+   95 uA of extra gate sink at 150 mV, and the gate must also move about
+   0.44 V (1.13 to 0.69 V at typical, the 1 and 20 mA points of the pass
+   device) across about 7 pF, 3 pC, in the same 20 to 30 ns. At rest the same
+   path may add little gain: a weak-inversion device that senses vout has
+   gm = I/(n Vt), so its current can grow only by exp(v/(n Vt)), about 42
+   times at 150 mV, and a linear gain that stays within the margins at rest
+   falls short by an order of magnitude. The figures are from this
+   calculation, not a simulation.
+
+1.17 Second fast path and single-tail amplifier not landed (open)
+   Seven topologies were tried for the class-AB fast path, each in copies of
+   the load_step and stability benches at typical with candidate netlists in
+   place of the error amplifier and gate buffer (run folders under
+   /tmp/core, not kept). None met every row together, so the first cut's
+   gate buffer and amplifier stay in this release, and rows undershoot,
+   step_overshoot, release_overshoot, ramp_overshoot, ramp_dip and the quiet
+   rows stay pending. The attempts are below.
+
+   a. An AC-coupled PMOS sense (2 pF MIM from vout, weak inversion) mirrored
+      into a gate sink, and a class-AB stage coupled into the amplifier output
+      through a 0.34 pF MIM: 824 mV. The gate sink brought the gate to 0.72 V
+      (18.6 mA) within 100 ns, but the amplifier output, which moves the
+      integrator, slewed at about 1 V/us on its 2 uA tail into Cz, and the
+      missing 1.4 mA discharged the output for 300 ns.
+   b. The coupling MIM raised to 1.35 pF: the output rang, with the pass
+      current between 7 and 31 mA (704 mV).
+   c. An exponential current into the zero node: a relaxation oscillation
+      with the pass current between 0 and 72 mA.
+   d. The exponential gate sink alone with its rest current at 4, 8 and
+      16 uA: 201, 174 and 152.6 mV, with no ringing, but the minimum came 0.5
+      to 0.8 us after the ramp, when the integrator took over. At 16 uA the
+      sink's own gain set the crossover (9 and 31 MHz at 0.1 and 20 mA) and
+      the margin fell to 44 and 37 deg.
+   e. The gate sink with a small injection into the amplifier output, the
+      same current taken back from the zero node and the rest current
+      cancelled through the mirror: 152.0 mV at typical, 164.7 mV at slow and
+      146.0 mV at fast, releases up to 1.38 V. The injection's rest current
+      (0.6 uA) is not common mode, and its mismatch raised the output sigma
+      over 10 samples from 6.7 to 15.8 mV.
+   f. A two-stage sense with a gain of 2 to 3 before the exponential device:
+      a relaxation oscillation between 0.7 and 1.75 V, because an injection
+      into the integrator that steep is a switch.
+   g. A single-tail pair without degeneration whose tail grows with the
+      error: the AC-coupled sense devices feed the tail, and the pair steers
+      that current with the sign of the error, so it is common mode at rest
+      and adds no offset. With the gate sink (12 uA at rest) the undershoot
+      was 142.7 mV at typical, 155 to 171 mV at slow and 139 mV at fast, and
+      134 mV at slow and fast with a 3 mm pass device. Output sigma over 10
+      samples fell to 1.7 to 2.0 mV, and the quiet bench at typical saw at most
+      0.05 mV peak to peak over 10 samples at 0.1 and 20 mA. It still misses the new 1 mA margin row
+      (17 to 19 deg at 16 to 19 MHz), PSRR (14 to 33 dB without the supply
+      MIM), the 20 mA margin at fast with the 3 mm pass device (4 to 30 deg),
+      and at slow 1.6 V the 20 mA output falls to 1.169 V.
+
+   The single-tail amplifier with split degeneration (100 kOhm from each
+   source to one tail, 40/4 um pair, 8/32 um mirror) was also tried with the
+   first cut's gate buffer: output sigma 2.1 to 2.5 mV, against 14 to 17.5 mV
+   for the first cut, but the 0.1 mA margin fell to 39 deg, because its
+   transconductance is 2.8 times the first cut's, and with 300 kOhm at
+   0.5 uA a side it fell to 25 deg and the slow corner lost headroom
+   (2.26 % at 1.6 V, -20 C, 20 mA). Attempt g is the starting point of the
+   next round. Its open points are the fast path's rest gain at 1 to 5 mA,
+   the supply path into the amplifier output, and the pass width.
+
+1.18 Pass device at the edge of saturation at slow (open)
+   In the load_step bench at slow (ss, 1.6 V, -20 C) the pass gate sits at
+   0.385 V at 20 mA, 1.205 V below vin, with 0.40 V across the device. A
+   copy of one unit in a DC sweep at that gate voltage (same models and
+   temperature) gives 20.0 mA at 0.40 V, 21.9 mA at 1.0 V and 15.9 mA at
+   0.2 V, so the device sits at the knee of its output curve, and its
+   output conductance there cuts the loop gain at 10 kHz. This is the cause
+   of the 35 dB PSRR at slow. The fix is a wider pass device (3 mm lowers
+   the overdrive by about a fifth), which moves the gate pole and the 20 mA
+   crossover, so it is left for the next round of the loop with the fast
+   path (note 1.17, attempt g).
+
 2. Bias cell and level shifter
 ==============================
 
