@@ -12,8 +12,12 @@ gds readonly true
 # Drawing helpers, coordinates in um
 # -----------------------------------------------------------------------------
 
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
 
@@ -24,13 +28,13 @@ proc via {type x y {size 0.4}} {
 }
 
 proc pin {name layer x y index} {
-    box values ${x}um ${y}um ${x}um ${y}um
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $name c $layer
     port make $index
 }
 
 proc place {cell instance x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell child 0 0
     identify $instance
 }
@@ -41,6 +45,277 @@ proc device {cell generator parameters} {
     sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
     save $cell
 }
+
+# -----------------------------------------------------------------------------
+# Device rows
+# -----------------------------------------------------------------------------
+
+# A block is one row of devices, each in its own guard ring. Drains and
+# sources leave on Metal3 upwards from the middle of their Metal2 stripes,
+# gates and bulk taps leave downwards, and MIM plates leave on Metal5 and
+# TopMetal1. Every net has one Metal4 track above the row and one below, as
+# needed, and a Metal3 column past the last device joins the two and carries
+# each port up out of the cell. The offsets below are those of the kit's
+# generators for hv MOS, rppd and cmim.
+
+set export [dict create]
+set track_pitch  1.0
+set device_gap   3.0
+set column_pitch 1.0
+
+proc device_cell {block entry} {
+    lassign $entry name kind sizes
+    set cell ${block}_$name
+    switch $kind {
+        nmos - pmos {
+            lassign $sizes width length fingers
+            device $cell sg13_hv_$kind [list w $width l $length nf $fingers guard 1 doports 0]
+        }
+        rppd {
+            lassign $sizes width length segments
+            device $cell rppd [list w $width l $length nx $segments bar 0 guard 1 doports 0]
+        }
+        cmim {
+            lassign $sizes side
+            device $cell cap_cmim [list w $side l $side doports 0]
+        }
+    }
+    select top cell
+    set extent [box values]
+    select clear
+    return [list $cell {*}[string map {um {}} $extent]]
+}
+
+# bulk tap: a Metal1 tab below the guard ring, stacked up to Metal3
+proc bulk_tap {x ring_bottom} {
+    rect metal1 [expr {$x - 0.2}] [expr {$ring_bottom - 0.55}] [expr {$x + 0.2}] [expr {$ring_bottom + 0.16}]
+    rect metal2 [expr {$x - 0.15}] [expr {$ring_bottom - 0.6}] [expr {$x + 0.15}] [expr {$ring_bottom - 0.1}]
+    rect via1 [expr {$x - 0.15}] [expr {$ring_bottom - 0.5}] [expr {$x + 0.15}] [expr {$ring_bottom - 0.2}]
+    rect via2 [expr {$x - 0.15}] [expr {$ring_bottom - 0.5}] [expr {$x + 0.15}] [expr {$ring_bottom - 0.2}]
+    return [expr {$ring_bottom - 0.35}]
+}
+
+# terminals as {net x y side kind}, with the local wiring drawn
+proc device_terminals {entry x} {
+    lassign $entry name kind sizes nets
+    set terminals {}
+    switch $kind {
+        nmos - pmos {
+            lassign $sizes width length fingers
+            lassign $nets drain gate source bulk
+            set pitch [expr {$length + 0.38}]
+            set top [expr {$width / 2.0}]
+            for {set k 0} {$k <= $fingers} {incr k} {
+                set xs [expr {$x + ($k - $fingers / 2.0) * $pitch}]
+                via via2 $xs 0 0.2
+                lappend terminals [list [expr {$k % 2 ? $source : $drain}] $xs 0 top metal3]
+            }
+
+            # a narrow single finger widens its stripes outwards, to meet the
+            # Metal1 and Metal2 minimum areas
+            if {$width < 0.75} {
+                if {$fingers != 1} {error "$name: narrow fingers are drawn single"}
+                foreach side {-1 1} {
+                    set inner [expr {$x + $side * ($length / 2.0 + 0.12)}]
+                    set outer [expr {$x + $side * ($length / 2.0 + 0.44)}]
+                    rect metal1 [expr {min($inner, $outer)}] -0.3 [expr {max($inner, $outer)}] 0.3
+                    set inner [expr {$x + $side * ($length / 2.0 + 0.1)}]
+                    set outer [expr {$x + $side * ($length / 2.0 + 0.45)}]
+                    rect metal2 [expr {min($inner, $outer)}] -0.35 [expr {max($inner, $outer)}] 0.35
+                }
+            }
+
+            # both gate contacts get Metal2 over the ring for area; the
+            # lower one is the terminal
+            set yg [expr {$top + 0.22}]
+            for {set k 0} {$k < $fingers} {incr k} {
+                set xg [expr {$x + ($k + 0.5 - $fingers / 2.0) * $pitch}]
+                rect metal2 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] [expr {$yg + 0.55}]
+                rect metal2 [expr {$xg - 0.15}] [expr {-$yg - 0.55}] [expr {$xg + 0.15}] -$yg
+                via via2 $xg -$yg 0.2
+                lappend terminals [list $gate $xg -$yg bottom metal3]
+            }
+            set ring_x [expr {$fingers / 2.0 * $pitch + 0.59}]
+            set xb [expr {$x + $ring_x - 0.35}]
+            set yb [bulk_tap $xb [expr {-($top + 0.67)}]]
+            lappend terminals [list $bulk $xb $yb bottom metal3]
+        }
+        rppd {
+            lassign $sizes width length segments
+            lassign $nets end_a end_b bulk
+            set pitch [expr {$width + 0.48}]
+            set head [expr {$length / 2.0 + 0.24}]
+            set x0 [expr {$x - ($segments - 1) / 2.0 * $pitch}]
+
+            # series straps, alternately at the top and the bottom heads
+            for {set k 0} {$k < $segments - 1} {incr k} {
+                set yh [expr {$k % 2 ? -$head : $head}]
+                rect metal2 [expr {$x0 + $k * $pitch}] [expr {$yh - 0.15}] \
+                    [expr {$x0 + ($k + 1) * $pitch}] [expr {$yh + 0.15}]
+            }
+            set last [expr {$x0 + ($segments - 1) * $pitch}]
+            set ends [list $end_a $x0 bottom $end_b $last [expr {($segments - 1) % 2 ? "bottom" : "top"}]]
+            foreach {net xe side} $ends {
+                set yh [expr {$side eq "top" ? $head : -$head}]
+                set outward [expr {$side eq "top" ? 0.5 : -0.5}]
+                rect metal2 [expr {$xe - 0.18}] [expr {$yh - $outward * 0.37}] [expr {$xe + 0.18}] [expr {$yh + $outward}]
+                via via2 $xe $yh 0.2
+                lappend terminals [list $net $xe $yh $side metal3]
+            }
+            set ring_x [expr {($segments - 1) / 2.0 * $pitch + $width / 2.0 + 0.64}]
+            set xb [expr {$x + $ring_x - 0.35}]
+            set yb [bulk_tap $xb [expr {-($length / 2.0 + 1.07)}]]
+            lappend terminals [list $bulk $xb $yb bottom metal3]
+        }
+        cmim {
+            lassign $sizes side
+            lassign $nets top_plate bottom_plate
+            lappend terminals [list $top_plate $x [expr {$side / 2.0 - 1.0}] top topmetal1]
+            lappend terminals [list $bottom_plate $x [expr {-$side / 2.0}] bottom metal5]
+        }
+    }
+    return $terminals
+}
+
+# vertical from a terminal to its track, on the terminal's own layer
+proc drop {terminal track_y} {
+    lassign $terminal net x y side layer
+    switch $layer {
+        metal3 {
+            rect metal3 [expr {$x - 0.15}] [expr {min($y, $track_y) - 0.15}] \
+                [expr {$x + 0.15}] [expr {max($y, $track_y) + 0.15}]
+            via via3 $x $track_y 0.3
+        }
+        metal5 {
+            rect metal5 [expr {$x - 0.5}] [expr {$track_y - 0.5}] [expr {$x + 0.5}] $y
+            via via4 $x $track_y 0.3
+        }
+        topmetal1 {
+            rect metal6 [expr {$x - 0.9}] $y [expr {$x + 0.9}] [expr {$track_y + 0.9}]
+            rect metal5 [expr {$x - 0.5}] [expr {$track_y - 0.5}] [expr {$x + 0.5}] [expr {$track_y + 0.5}]
+            via via5 $x $track_y 0.62
+            via via4 $x $track_y 0.3
+        }
+    }
+}
+
+proc block {cell entries ports} {
+    global track_pitch device_gap column_pitch export extent
+
+    set cells {}
+    foreach entry $entries {
+        lappend cells [device_cell $cell $entry]
+    }
+
+    load $cell
+    set cursor 0.0
+    set row_top 0.0
+    set row_bottom 0.0
+    set terminals {}
+    foreach entry $entries placed $cells {
+        lassign $placed device left bottom right top
+        set x [expr {$cursor - $left}]
+        place $device [lindex $entry 0] $x 0
+        lappend terminals {*}[device_terminals $entry $x]
+        set cursor [expr {$x + $right + $device_gap}]
+        set row_top [expr {max($row_top, $top)}]
+        set row_bottom [expr {min($row_bottom, $bottom)}]
+    }
+
+    # one track for each net and side, in order of first use
+    set top_nets {}
+    set bottom_nets {}
+    foreach terminal $terminals {
+        lassign $terminal net x y side
+        set list ${side}_nets
+        if {$net ni [set $list]} {lappend $list $net}
+    }
+    set track [dict create]
+    set k 0
+    foreach net $top_nets {
+        dict set track top,$net [expr {$row_top + 1.5 + $k * $track_pitch}]
+        incr k
+    }
+    set k 0
+    foreach net $bottom_nets {
+        dict set track bottom,$net [expr {$row_bottom - 1.5 - $k * $track_pitch}]
+        incr k
+    }
+    set cell_top [expr {$row_top + 1.5 + [llength $top_nets] * $track_pitch}]
+
+    # columns past the last device, for ports and for nets on both sides
+    set span [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x y side
+        drop $terminal [dict get $track $side,$net]
+        dict lappend span $side,$net $x
+    }
+    set column_x [expr {$cursor + 0.5}]
+    foreach net [lsort -unique [concat $top_nets $bottom_nets]] {
+        set sides [lmap side {bottom top} {expr {[dict exists $track $side,$net] ? $side : [continue]}}]
+        if {$net ni $ports && [llength $sides] < 2} continue
+        set low [dict get $track [lindex $sides 0],$net]
+        rect metal3 [expr {$column_x - 0.15}] [expr {$low - 0.15}] [expr {$column_x + 0.15}] $cell_top
+        foreach side $sides {
+            via via3 $column_x [dict get $track $side,$net] 0.3
+            dict lappend span $side,$net $column_x
+        }
+        dict set export $cell,$net [list $column_x $cell_top metal3]
+        set column_x [expr {$column_x + $column_pitch}]
+    }
+
+    foreach key [dict keys $span] {
+        set xs [lsort -real [dict get $span $key]]
+        set y [dict get $track $key]
+        rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
+    }
+
+    set index 1
+    foreach net $ports {
+        lassign [dict get $export $cell,$net] x y
+        pin $net metal3 $x [expr {$y - 0.3}] $index
+        incr index
+    }
+    set cell_bottom [expr {$row_bottom - 1.5 - [llength $bottom_nets] * $track_pitch}]
+    set extent($cell) [list 0 $cell_bottom $column_x $cell_top]
+    save $cell
+}
+
+# -----------------------------------------------------------------------------
+# Error amplifier
+# -----------------------------------------------------------------------------
+
+# MOS sizes are finger width, length and fingers (the netlist's ng times m);
+# rppd sizes are width, segment length and segments in series; a MIM is square
+#   name  kind  sizes            nets
+block error_amp {
+    {MB    pmos {2 2 5}        {ibias_amp ibias_amp vin vin}}
+    {MT1   pmos {2 2 1}        {tail1 ibias_amp vin vin}}
+    {MT2   pmos {2 2 1}        {tail2 ibias_amp vin vin}}
+    {M1    pmos {20 2 1}       {mirror vref_soft tail1 tail1}}
+    {M2    pmos {20 2 1}       {drive fb tail2 tail2}}
+    {RDEG  rppd {0.5 50.9 13}  {tail1 tail2 vss}}
+    {MN1   nmos {2 4 1}        {mirror mirror vss vss}}
+    {MN2   nmos {2 4 1}        {drive mirror vss vss}}
+    {CC    cmim {39}           {vin mirror}}
+    {CZ    cmim {37}           {drive zero}}
+    {RZ    rppd {0.5 48.65 12} {zero gate vss}}
+    {MZ    nmos {1 2 1}        {zero zbias gate vss}}
+    {MZD   nmos {10 2 1}       {zbias zbias gate vss}}
+    {MZF   pmos {2 2 1}        {zbias ibias_amp vin vin}}
+    {MRP   pmos {2 0.4 1}      {zbias gate vin vin}}
+    {MCF   pmos {2 2 2}        {clamp_top ibias_amp vin vin}}
+    {MCR   nmos {0.3 2 1}      {clamp_top clamp_top vss vss}}
+    {MCLD  pmos {2 0.45 1}     {clamp_gate clamp_gate clamp_top clamp_top}}
+    {MCS   nmos {0.3 2 1}      {clamp_gate clamp_top vss vss}}
+    {MCL   pmos {2 0.45 1}     {vss clamp_gate drive drive}}
+    {MS1   nmos {2 0.45 1}     {vref amp_en vref_ramp vss}}
+    {RSS   rppd {0.5 48.65 4}  {vref_ramp vref_soft vss}}
+    {CSS   cmim {58}           {vref_soft vss}}
+    {MS2   nmos {2 0.45 1}     {vref_soft amp_en_b fb vss}}
+    {MS3   nmos {2 0.45 1}     {drive amp_en_b preset vss}}
+} {vin vss vref fb vref_soft drive zero gate preset ibias_amp amp_en amp_en_b}
+gds write error_amp.gds
 
 # -----------------------------------------------------------------------------
 # Divider: 14 rppd units in one row, dummies at both ends
