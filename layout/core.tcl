@@ -315,7 +315,7 @@ block error_amp {
     {MS2   nmos {2 0.45 1}     {vref_soft amp_en_b fb vss}}
     {MS3   nmos {2 0.45 1}     {drive amp_en_b preset vss}}
 } {vin vss vref fb vref_soft drive zero gate preset ibias_amp amp_en amp_en_b}
-gds write error_amp.gds
+#gds write error_amp.gds
 
 # -----------------------------------------------------------------------------
 # Gate buffer
@@ -387,7 +387,7 @@ block gate_buffer {
     {MURD   nmos {2 0.45 1}     {unwind_return unwind_return vss vss}}
     {MURO   nmos {2 0.45 1}     {drive unwind_return vss vss}}
 } {vin vss vout gate drive zero preset fb vref_soft ibias_buf amp_en amp_en_b full_drive}
-gds write gate_buffer.gds
+#gds write gate_buffer.gds
 
 # -----------------------------------------------------------------------------
 # Divider: 14 rppd units in one row, dummies at both ends
@@ -476,6 +476,83 @@ pin vout metal3 -8.0  24.5  1
 pin fb   metal3 -6.0  23.5  2
 pin vss  metal1 -11.0  0.0  3
 save divider
+#gds write divider.gds
 
-gds write divider.gds
+dict set export divider,vout [list 18.3 24.5 metal3]
+dict set export divider,fb   [list 15.0 24.0 metal5]
+dict set export divider,vss  [list -11.0 0.0 metal1]
+set extent(divider) {-11.6 -23.0 22.0 26.6}
+
+# -----------------------------------------------------------------------------
+# Core: the three blocks in a row, joined on Metal4 tracks above them
+# -----------------------------------------------------------------------------
+
+set core_ports {vin vss vref vout gate ibias_amp ibias_buf amp_en amp_en_b full_drive full_drive_b}
+set block_gap 10.0
+
+# rise from a block's port to a core track
+proc rise {x y layer track_y} {
+    switch $layer {
+        metal1 {
+            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            via via1 $x $y 0.3
+            via via2 $x $y 0.3
+            rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$track_y + 0.15}]
+            via via3 $x $track_y 0.3
+        }
+        metal3 {
+            rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$track_y + 0.15}]
+            via via3 $x $track_y 0.3
+        }
+        metal5 {
+            rect metal5 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$track_y + 0.5}]
+            via via4 $x $track_y 0.3
+        }
+    }
+}
+
+load core
+set cursor 0.0
+set core_top 0.0
+set offset [dict create]
+foreach cell {error_amp gate_buffer divider} instance {amplifier buffer divider} {
+    lassign $extent($cell) left bottom right top
+    set x [expr {$cursor - $left}]
+    place $cell $instance $x 0
+    dict set offset $cell $x
+    set cursor [expr {$x + $right + $block_gap}]
+    set core_top [expr {max($core_top, $top)}]
+}
+
+# one track for each net that leaves a block, ports first
+set nets $core_ports
+foreach key [dict keys $export] {
+    lassign [split $key ,] cell net
+    if {$net ni $nets} {lappend nets $net}
+}
+set k 0
+set span [dict create]
+foreach net $nets {
+    set track_y [expr {$core_top + 1.5 + $k * $track_pitch}]
+    set xs {-1.0}
+    foreach cell {error_amp gate_buffer divider} {
+        if {![dict exists $export $cell,$net]} continue
+        lassign [dict get $export $cell,$net] x y layer
+        set x [expr {$x + [dict get $offset $cell]}]
+        rise $x $y $layer $track_y
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track_y - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$track_y + 0.2}]
+    dict set span $net $track_y
+    incr k
+}
+
+set index 1
+foreach net $core_ports {
+    pin $net metal4 -1.0 [dict get $span $net] $index
+    incr index
+}
+save core
+gds write core.gds
 quit -noprompt
