@@ -8,7 +8,7 @@ CELLS     := pass_device divider error_amp gate_buffer bias_cell level_shifter
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
 
-.PHONY: all netlists sequencer test signoff plots clean
+.PHONY: all netlists sequencer layout kit_rules test signoff plots clean
 
 all: netlists sequencer
 
@@ -40,13 +40,38 @@ $(SEQUENCER): build/sequencer/sequencer.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
 # -----------------------------------------------------------------------------
+# Regulation core: layout, the kit's own rules and the LVS schematic
+# -----------------------------------------------------------------------------
+
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := error_amp gate_buffer divider
+
+layout: build/layout/core.gds build/core/core.spice
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+kit_rules: build/layout/core.gds
+	$(PYTHON) scripts/kit_rules.py $< core
+
+# the drawn core has its own wiring, so the leaves' estimated wire loads
+# (cparasitic) are left out of the schematic it is compared with
+build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
+	@mkdir -p $(@D)
+	cat $^ | grep -v ' cparasitic ' > $@
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

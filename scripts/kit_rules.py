@@ -160,6 +160,7 @@ def check_wide_spacing(layout, top, rule, name, layer, width_um, run_um, space_u
                                    whole_edges=False, metrics=db.Metrics.Euclidian,
                                    min_projection=round(run_um / layout.dbu) + 1)
     if pairs.is_empty():
+        print(f"{rule}: no space under {2 * space_um:g} um beside a {name} line wider than {width_um:g} um")
         return True
 
     closest = min(pairs.each(), key=lambda pair: pair.distance())
