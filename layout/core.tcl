@@ -102,13 +102,28 @@ proc device_terminals {entry x} {
     switch $kind {
         nmos - pmos {
             lassign $sizes width length fingers
-            lassign $nets drain gate source bulk
+
+            # nets as {drain gate source bulk}, or for interdigitated devices
+            # {stripe nets, left to right} {gate nets} bulk
+            if {[llength $nets] == 3} {
+                lassign $nets stripes gates bulk
+            } else {
+                lassign $nets drain gate source bulk
+                set stripes [lmap k [lrange [lsearch -all [lrepeat [expr {$fingers + 1}] x] x] 0 end] {
+                    expr {$k % 2 ? $source : $drain}
+                }]
+                set gates [lrepeat $fingers $gate]
+            }
+            if {[llength $stripes] != $fingers + 1 || [llength $gates] != $fingers} {
+                error "$name: [llength $stripes] stripes and [llength $gates] gates for $fingers fingers"
+            }
+
             set pitch [expr {$length + 0.38}]
             set top [expr {$width / 2.0}]
             for {set k 0} {$k <= $fingers} {incr k} {
                 set xs [expr {$x + ($k - $fingers / 2.0) * $pitch}]
                 via via2 $xs 0 0.2
-                lappend terminals [list [expr {$k % 2 ? $source : $drain}] $xs 0 top metal3]
+                lappend terminals [list [lindex $stripes $k] $xs 0 top metal3]
             }
 
             # a narrow single finger widens its stripes outwards, to meet the
@@ -133,7 +148,7 @@ proc device_terminals {entry x} {
                 rect metal2 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] [expr {$yg + 0.55}]
                 rect metal2 [expr {$xg - 0.15}] [expr {-$yg - 0.55}] [expr {$xg + 0.15}] -$yg
                 via via2 $xg -$yg 0.2
-                lappend terminals [list $gate $xg -$yg bottom metal3]
+                lappend terminals [list [lindex $gates $k] $xg -$yg bottom metal3]
             }
             set ring_x [expr {$fingers / 2.0 * $pitch + 0.59}]
             set xb [expr {$x + $ring_x - 0.35}]
@@ -286,7 +301,9 @@ proc block {cell entries ports} {
 # -----------------------------------------------------------------------------
 
 # MOS sizes are finger width, length and fingers (the netlist's ng times m);
-# rppd sizes are width, segment length and segments in series; a MIM is square
+# rppd sizes are width, segment length and segments in series; a MIM is square.
+# The mirror MN1 and MN2 is one interdigitated device, ABBA in fingers of
+# 1 um with a shorted dummy at each end.
 #   name  kind  sizes            nets
 block error_amp {
     {MB    pmos {2 2 5}        {ibias_amp ibias_amp vin vin}}
@@ -295,8 +312,8 @@ block error_amp {
     {M1    pmos {20 2 1}       {mirror vref_soft tail1 tail1}}
     {M2    pmos {20 2 1}       {drive fb tail2 tail2}}
     {RDEG  rppd {0.5 50.9 13}  {tail1 tail2 vss}}
-    {MN1   nmos {2 4 1}        {mirror mirror vss vss}}
-    {MN2   nmos {2 4 1}        {drive mirror vss vss}}
+    {MN    nmos {1 4 6}        {{mirror mirror vss drive vss mirror mirror}
+                                 {mirror mirror mirror mirror mirror mirror} vss}}
     {CC    cmim {39}           {vin mirror}}
     {CZ    cmim {37}           {drive zero}}
     {RZ    rppd {0.5 48.65 12} {zero gate vss}}
