@@ -59,9 +59,9 @@ proc device {cell generator parameters} {
 # generators for hv MOS, rppd and cmim.
 
 set export [dict create]
-set track_pitch  1.0
+set track_pitch  0.6
 set device_gap   3.0
-set column_pitch 1.0
+set column_pitch 0.6
 
 proc device_cell {block entry} {
     lassign $entry name kind sizes
@@ -282,7 +282,7 @@ proc block {cell entries ports} {
     foreach key [dict keys $span] {
         set xs [lsort -real [dict get $span $key]]
         set y [dict get $track $key]
-        rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
+        rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
     }
 
     set index 1
@@ -560,7 +560,7 @@ foreach net $nets {
         lappend xs $x
     }
     set xs [lsort -real $xs]
-    rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track_y - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$track_y + 0.2}]
+    rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track_y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$track_y + 0.15}]
     dict set span $net $track_y
     incr k
 }
