@@ -60,7 +60,7 @@ proc device {cell generator parameters} {
 
 set export [dict create]
 set track_pitch  0.6
-set device_gap   2.0
+set device_gap   1.0
 set column_pitch 0.6
 
 proc device_cell {block entry} {
