@@ -58,6 +58,10 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 kit_rules: build/layout/core.gds
 	$(PYTHON) scripts/kit_rules.py $< core
 
+# committed picture of the core, remade by hand after a layout change
+doc/img/core_layout.png: build/layout/core.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@ 1600 300
+
 # the drawn core has its own wiring, so the leaves' estimated wire loads
 # (cparasitic) are left out of the schematic it is compared with
 build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
