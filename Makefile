@@ -10,7 +10,7 @@ SEQUENCER := build/sequencer/sequencer.spice
 
 .PHONY: all netlists sequencer layout kit_rules test signoff plots clean
 
-all: netlists sequencer
+all: netlists sequencer layout kit_rules
 
 # -----------------------------------------------------------------------------
 # Leaf cells: netlists from the xschem schematics
@@ -75,7 +75,7 @@ build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout
+signoff: all
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
