@@ -24,7 +24,11 @@ def main(arguments):
         return 2
     path = arguments[0]
     layout = db.Layout()
-    layout.read(path)
+    try:
+        layout.read(path)
+    except Exception as error:
+        print(f"extblock: cannot read {path}: {error}", file=sys.stderr)
+        return 2
 
     gatpoly  = layout.find_layer(*GATPOLY)
     polyres  = layout.find_layer(*POLYRES)
