@@ -48,6 +48,7 @@ CORE_LEAVES := error_amp gate_buffer divider
 
 layout: build/layout/core.gds build/core/core.spice
 
+# Magic writes rppd without the EXTBlock that marks it as a device
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	rm -f $@

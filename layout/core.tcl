@@ -332,7 +332,6 @@ block error_amp {
     {MS2   nmos {2 0.45 1}     {vref_soft amp_en_b fb vss}}
     {MS3   nmos {2 0.45 1}     {drive amp_en_b preset vss}}
 } {vin vss vref fb vref_soft drive zero gate preset ibias_amp amp_en amp_en_b}
-#gds write error_amp.gds
 
 # -----------------------------------------------------------------------------
 # Gate buffer
@@ -404,7 +403,6 @@ block gate_buffer {
     {MURD   nmos {2 0.45 1}     {unwind_return unwind_return vss vss}}
     {MURO   nmos {2 0.45 1}     {drive unwind_return vss vss}}
 } {vin vss vout gate drive zero preset fb vref_soft ibias_buf amp_en amp_en_b full_drive}
-#gds write gate_buffer.gds
 
 # -----------------------------------------------------------------------------
 # Divider: 14 rppd units in one row, dummies at both ends
@@ -493,7 +491,6 @@ pin vout metal3 -8.0  24.5  1
 pin fb   metal3 -6.0  23.5  2
 pin vss  metal1 -11.0  0.0  3
 save divider
-#gds write divider.gds
 
 dict set export divider,vout [list 18.3 24.5 metal3]
 dict set export divider,fb   [list 15.0 24.0 metal5]
@@ -571,5 +568,7 @@ foreach net $core_ports {
     incr index
 }
 save core
+# Only the core is written: a second GDS write of the same cells in one
+# session drops the pSD over the rppd bodies, and their resistors vanish.
 gds write core.gds
 quit -noprompt
