@@ -16,7 +16,11 @@ proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+# nothing is painted while drawing is off, so terminals can be listed first
+set drawing 1
+
 proc rect {layer x1 y1 x2 y2} {
+    if {!$::drawing} return
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
@@ -214,8 +218,22 @@ proc drop {terminal track_y} {
     }
 }
 
-proc block {cell entries ports} {
-    global track_pitch device_gap column_pitch export extent
+# ports leave from columns at the row's right end, or at its left end
+proc column_nets {terminals ports} {
+    set sides [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x y side
+        dict set sides $net $side 1
+    }
+    set nets {}
+    foreach net [lsort [dict keys $sides]] {
+        if {$net in $ports || [dict size [dict get $sides $net]] == 2} {lappend nets $net}
+    }
+    return $nets
+}
+
+proc block {cell entries ports {columns right}} {
+    global track_pitch device_gap column_pitch export extent drawing
 
     set cells {}
     foreach entry $entries {
@@ -224,6 +242,15 @@ proc block {cell entries ports} {
 
     load $cell
     set cursor 0.0
+    if {$columns eq "left"} {
+        set drawing 0
+        set dry {}
+        foreach entry $entries {
+            lappend dry {*}[device_terminals $entry 0.0]
+        }
+        set drawing 1
+        set cursor [expr {[llength [column_nets $dry $ports]] * $column_pitch + 1.0}]
+    }
     set row_top 0.0
     set row_bottom 0.0
     set terminals {}
@@ -265,10 +292,9 @@ proc block {cell entries ports} {
         drop $terminal [dict get $track $side,$net]
         dict lappend span $side,$net $x
     }
-    set column_x [expr {$cursor + 0.5}]
-    foreach net [lsort -unique [concat $top_nets $bottom_nets]] {
+    set column_x [expr {$columns eq "left" ? 0.5 : $cursor + 0.5}]
+    foreach net [column_nets $terminals $ports] {
         set sides [lmap side {bottom top} {expr {[dict exists $track $side,$net] ? $side : [continue]}}]
-        if {$net ni $ports && [llength $sides] < 2} continue
         set low [dict get $track [lindex $sides 0],$net]
         rect metal3 [expr {$column_x - 0.15}] [expr {$low - 0.15}] [expr {$column_x + 0.15}] $cell_top
         foreach side $sides {
@@ -278,6 +304,7 @@ proc block {cell entries ports} {
         dict set export $cell,$net [list $column_x $cell_top metal3]
         set column_x [expr {$column_x + $column_pitch}]
     }
+    set right_edge [expr {max($column_x, $cursor - $device_gap)}]
 
     foreach key [dict keys $span] {
         set xs [lsort -real [dict get $span $key]]
@@ -292,7 +319,7 @@ proc block {cell entries ports} {
         incr index
     }
     set cell_bottom [expr {$row_bottom - 1.5 - [llength $bottom_nets] * $track_pitch}]
-    set extent($cell) [list 0 $cell_bottom $column_x $cell_top]
+    set extent($cell) [list 0 $cell_bottom $right_edge $cell_top]
     save $cell
 }
 
@@ -402,7 +429,7 @@ block gate_buffer {
     {MUR    pmos {2 0.45 1}     {unwind_return unwind vin vin}}
     {MURD   nmos {2 0.45 1}     {unwind_return unwind_return vss vss}}
     {MURO   nmos {2 0.45 1}     {drive unwind_return vss vss}}
-} {vin vss vout gate drive zero preset fb vref_soft ibias_buf amp_en amp_en_b full_drive}
+} {vin vss vout gate drive zero preset fb vref_soft ibias_buf amp_en amp_en_b full_drive} left
 
 # -----------------------------------------------------------------------------
 # Divider: 14 rppd units in one row, dummies at both ends
@@ -501,6 +528,9 @@ set extent(divider) {-11.6 -23.0 22.0 26.6}
 # Core: the three blocks in a row, joined on Metal4 tracks above them
 # -----------------------------------------------------------------------------
 
+# The amplifier's ports leave at its right end and the buffer's at its left
+# end, with the divider between them, to keep the shared nets short.
+
 set core_ports {vin vss vref vout gate ibias_amp ibias_buf amp_en amp_en_b full_drive full_drive_b}
 set block_gap 10.0
 
@@ -529,7 +559,7 @@ load core
 set cursor 0.0
 set core_top 0.0
 set offset [dict create]
-foreach cell {error_amp gate_buffer divider} instance {amplifier buffer divider} {
+foreach cell {error_amp divider gate_buffer} instance {amplifier divider buffer} {
     lassign $extent($cell) left bottom right top
     set x [expr {$cursor - $left}]
     place $cell $instance $x 0
