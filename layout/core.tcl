@@ -365,53 +365,54 @@ block error_amp {
 # -----------------------------------------------------------------------------
 
 block gate_buffer {
-    {MB     pmos {2 2 5}        {ibias_buf ibias_buf vin vin}}
-    {MF     pmos {2 2 10}       {gate ibias_buf vin vin}}
-    {MR     pmos {2 2 5}        {limit_ref ibias_buf vin vin}}
-    {MLD    nmos {1 0.45 15}    {limit_ref limit_ref vss vss}}
-    {MD     nmos {10 0.45 4}    {gate drive source vss}}
+    {MPR    nmos {10 0.45 1}    {preset preset vss vss}}
+    {MPS    pmos {2 2 5}        {preset ibias_buf vin vin}}
     {MDS    pmos {10 0.4 1}     {gate gate vin vin}}
     {MPU    pmos {10 0.4 1}     {gate amp_en vin vin}}
-    {ML     nmos {1 0.45 520}   {source limit_ref vss vss}}
-    {MSW    nmos {10 0.45 10}   {source full_drive vss vss}}
-    {MPS    pmos {2 2 5}        {preset ibias_buf vin vin}}
-    {MPR    nmos {10 0.45 1}    {preset preset vss vss}}
+    {MF     pmos {2 2 10}       {gate ibias_buf vin vin}}
+    {MD     nmos {10 0.45 4}    {gate drive source vss}}
+    {MSW1   pmos {10 0.45 1}    {drive block boost_out vin}}
+    {MURO   nmos {2 0.45 1}     {drive unwind_return vss vss}}
+    {MRO    nmos {4 0.45 1}     {zero return vss vss}}
+    {MUZ    pmos {2 0.45 1}     {zero unwind vin vin}}
+    {MCA    pmos {4 0.45 1}     {open fb gate_tail gate_tail}}
+    {MCB    pmos {4.8 0.45 1}   {gate_mirror vref_soft gate_tail gate_tail}}
+    {MCT    pmos {2 2 6}        {gate_tail ibias_buf vin vin}}
+    {MNA    nmos {2 0.45 1}     {open gate_mirror vss vss}}
+    {MNB    nmos {2 0.45 1}     {gate_mirror gate_mirror vss vss}}
+    {MGA    pmos {4 0.45 1}     {over_open vref_soft over_gate_tail over_gate_tail}}
+    {MGB    pmos {4.8 0.45 1}   {over_gate_mirror fb over_gate_tail over_gate_tail}}
+    {MGT    pmos {2 2 6}        {over_gate_tail ibias_buf vin vin}}
+    {MGNA   nmos {2 0.45 1}     {over_open over_gate_mirror vss vss}}
+    {MGNB   nmos {2 0.45 1}     {over_gate_mirror over_gate_mirror vss vss}}
+    {MOA    pmos {36 0.45 1}    {over_mirror fb over_tail over_tail}}
+    {MOB    pmos {30 0.45 1}    {shunt vref_soft over_tail over_tail}}
+    {MOT    pmos {2 2 8}        {over_tail ibias_buf vin vin}}
+    {MONA   nmos {2 1 1}        {over_mirror over_mirror vss vss}}
+    {MONB   nmos {2 1 1}        {shunt over_mirror vss vss}}
     {CD     cmim {37}           {vout detect}}
+    {CR     cmim {37}           {vout rise}}
+    {MSH    nmos {20 0.45 20}   {vout shunt vss vss}}
+    {MSOFF  nmos {2 0.45 1}     {shunt amp_en_b vss vss}}
+    {MSD    nmos {1 0.45 1}     {shunt shunt vss vss}}
+    {MSWR   pmos {10 0.45 1}    {shunt allow_b rise_feed vin}}
+    {MB     pmos {2 2 5}        {ibias_buf ibias_buf vin vin}}
+    {MR     pmos {2 2 5}        {limit_ref ibias_buf vin vin}}
+    {MLD    nmos {1 0.45 15}    {limit_ref limit_ref vss vss}}
     {MDC    nmos {4 0.45 1}     {boost detect_bias detect vss}}
     {MDI    nmos {1 0.45 5}     {detect limit_ref vss vss}}
     {MDB    nmos {2 0.45 1}     {detect_bias detect vss vss}}
     {MDL    pmos {2 2 1}        {detect_bias ibias_buf vin vin}}
-    {MCT    pmos {2 2 6}        {gate_tail ibias_buf vin vin}}
-    {MCA    pmos {4 0.45 1}     {open fb gate_tail gate_tail}}
-    {MCB    pmos {4.8 0.45 1}   {gate_mirror vref_soft gate_tail gate_tail}}
-    {MNA    nmos {2 0.45 1}     {open gate_mirror vss vss}}
-    {MNB    nmos {2 0.45 1}     {gate_mirror gate_mirror vss vss}}
     {MIP    pmos {1 1 1}        {block open vin vin}}
     {MIN    nmos {3 0.45 1}     {block open vss vss}}
     {MPT    pmos {2 2 2}        {boost ibias_buf vin vin}}
     {MPD    pmos {1 0.45 1}     {boost boost vin vin}}
     {MPO    pmos {1 0.45 8}     {boost_out boost vin vin}}
     {MPO2   pmos {1 0.45 8}     {return_out boost vin vin}}
-    {MSW1   pmos {10 0.45 1}    {drive block boost_out vin}}
     {MSW2   pmos {10 0.45 1}    {return block return_out vin}}
     {MRD    nmos {4 0.45 1}     {return return vss vss}}
-    {MRO    nmos {4 0.45 1}     {zero return vss vss}}
-    {MOT    pmos {2 2 8}        {over_tail ibias_buf vin vin}}
-    {MOA    pmos {36 0.45 1}    {over_mirror fb over_tail over_tail}}
-    {MOB    pmos {30 0.45 1}    {shunt vref_soft over_tail over_tail}}
-    {MONA   nmos {2 1 1}        {over_mirror over_mirror vss vss}}
-    {MONB   nmos {2 1 1}        {shunt over_mirror vss vss}}
-    {MSD    nmos {1 0.45 1}     {shunt shunt vss vss}}
-    {MSH    nmos {20 0.45 20}   {vout shunt vss vss}}
-    {MSOFF  nmos {2 0.45 1}     {shunt amp_en_b vss vss}}
-    {MGT    pmos {2 2 6}        {over_gate_tail ibias_buf vin vin}}
-    {MGA    pmos {4 0.45 1}     {over_open vref_soft over_gate_tail over_gate_tail}}
-    {MGB    pmos {4.8 0.45 1}   {over_gate_mirror fb over_gate_tail over_gate_tail}}
-    {MGNA   nmos {2 0.45 1}     {over_open over_gate_mirror vss vss}}
-    {MGNB   nmos {2 0.45 1}     {over_gate_mirror over_gate_mirror vss vss}}
     {MGIP   pmos {1 1 1}        {allow_b over_open vin vin}}
     {MGIN   nmos {3 0.45 1}     {allow_b over_open vss vss}}
-    {CR     cmim {37}           {vout rise}}
     {MRI    pmos {2 2 1}        {rise ibias_buf vin vin}}
     {MRC    pmos {4 0.45 1}     {rise_out limit_ref rise rise}}
     {MRCD   nmos {2 0.45 1}     {rise_out rise_out vss vss}}
@@ -419,16 +420,15 @@ block gate_buffer {
     {MPRT   pmos {2 2 5}        {rise_pull ibias_buf vin vin}}
     {MPRD   pmos {2 0.45 1}     {rise_pull rise_pull vin vin}}
     {MPRO   pmos {2 0.45 8}     {rise_feed rise_pull vin vin}}
-    {MSWR   pmos {10 0.45 1}    {shunt allow_b rise_feed vin}}
     {RUF    rppd {0.5 38.9 1}   {shunt unwind_gate vss}}
     {CUF    cmim {26}           {unwind_gate vss}}
     {MUN    nmos {1 2 1}        {unwind unwind_gate vss vss}}
     {MUT    pmos {0.5 10 1}     {unwind ibias_buf vin vin}}
     {MUD    pmos {2 0.45 1}     {unwind unwind vin vin}}
-    {MUZ    pmos {2 0.45 1}     {zero unwind vin vin}}
     {MUR    pmos {2 0.45 1}     {unwind_return unwind vin vin}}
     {MURD   nmos {2 0.45 1}     {unwind_return unwind_return vss vss}}
-    {MURO   nmos {2 0.45 1}     {drive unwind_return vss vss}}
+    {MSW    nmos {10 0.45 10}   {source full_drive vss vss}}
+    {ML     nmos {1 0.45 520}   {source limit_ref vss vss}}
 } {vin vss vout gate drive zero preset fb vref_soft ibias_buf amp_en amp_en_b full_drive} left
 
 # -----------------------------------------------------------------------------
