@@ -334,30 +334,30 @@ proc block {cell entries ports {columns right}} {
 #   name  kind  sizes            nets
 block error_amp {
     {MB    pmos {2 2 5}        {ibias_amp ibias_amp vin vin}}
+    {MZF   pmos {2 2 1}        {zbias ibias_amp vin vin}}
+    {MCF   pmos {2 2 2}        {clamp_top ibias_amp vin vin}}
+    {MCR   nmos {0.3 2 1}      {clamp_top clamp_top vss vss}}
+    {MCS   nmos {0.3 2 1}      {clamp_gate clamp_top vss vss}}
+    {MCLD  pmos {2 0.45 1}     {clamp_gate clamp_gate clamp_top clamp_top}}
     {MT1   pmos {2 2 1}        {tail1 ibias_amp vin vin}}
     {MT2   pmos {2 2 1}        {tail2 ibias_amp vin vin}}
-    {M1    pmos {20 2 1}       {mirror vref_soft tail1 tail1}}
-    {M2    pmos {20 2 1}       {drive fb tail2 tail2}}
-    {RDEG  rppd {0.5 50.9 13}  {tail1 tail2 vss}}
     {MN    nmos {1 4 6}        {{mirror mirror vss drive vss mirror mirror}
                                  {mirror mirror mirror mirror mirror mirror} vss}}
     {CC    cmim {39}           {vin mirror}}
-    {CZ    cmim {37}           {drive zero}}
-    {RZ    rppd {0.5 48.65 12} {zero gate vss}}
-    {MZ    nmos {1 2 1}        {zero zbias gate vss}}
-    {MZD   nmos {10 2 1}       {zbias zbias gate vss}}
-    {MZF   pmos {2 2 1}        {zbias ibias_amp vin vin}}
-    {MRP   pmos {2 0.4 1}      {zbias gate vin vin}}
-    {MCF   pmos {2 2 2}        {clamp_top ibias_amp vin vin}}
-    {MCR   nmos {0.3 2 1}      {clamp_top clamp_top vss vss}}
-    {MCLD  pmos {2 0.45 1}     {clamp_gate clamp_gate clamp_top clamp_top}}
-    {MCS   nmos {0.3 2 1}      {clamp_gate clamp_top vss vss}}
-    {MCL   pmos {2 0.45 1}     {vss clamp_gate drive drive}}
+    {RDEG  rppd {0.5 50.9 13}  {tail1 tail2 vss}}
     {MS1   nmos {2 0.45 1}     {vref amp_en vref_ramp vss}}
     {RSS   rppd {0.5 48.65 4}  {vref_ramp vref_soft vss}}
     {CSS   cmim {58}           {vref_soft vss}}
+    {M1    pmos {20 2 1}       {mirror vref_soft tail1 tail1}}
+    {M2    pmos {20 2 1}       {drive fb tail2 tail2}}
     {MS2   nmos {2 0.45 1}     {vref_soft amp_en_b fb vss}}
     {MS3   nmos {2 0.45 1}     {drive amp_en_b preset vss}}
+    {MCL   pmos {2 0.45 1}     {vss clamp_gate drive drive}}
+    {CZ    cmim {37}           {drive zero}}
+    {MZ    nmos {1 2 1}        {zero zbias gate vss}}
+    {MZD   nmos {10 2 1}       {zbias zbias gate vss}}
+    {MRP   pmos {2 0.4 1}      {zbias gate vin vin}}
+    {RZ    rppd {0.5 48.65 12} {zero gate vss}}
 } {vin vss vref fb vref_soft drive zero gate preset ibias_amp amp_en amp_en_b}
 
 # -----------------------------------------------------------------------------
