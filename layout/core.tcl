@@ -63,9 +63,33 @@ proc device {cell generator parameters} {
 # generators for hv MOS, rppd and cmim.
 
 set export [dict create]
-set track_pitch  0.6
-set device_gap   1.0
-set column_pitch 0.6
+set device_gap 1.0
+
+# supply and output nets get wide tracks and columns, with rows of cuts
+set wide_nets {vin vss vout}
+
+proc wire_width {net} {
+    return [expr {$net in $::wide_nets ? 1.2 : 0.3}]
+}
+
+# track centres stacked from an edge, upwards (1) or downwards (-1), 0.3 um apart
+proc stack {nets edge direction} {
+    set centres [dict create]
+    foreach net $nets {
+        set width [wire_width $net]
+        dict set centres $net [expr {$edge + $direction * $width / 2.0}]
+        set edge [expr {$edge + $direction * ($width + 0.3)}]
+    }
+    return [list $centres $edge]
+}
+
+proc columns_width {nets} {
+    set width 0.0
+    foreach net $nets {
+        set width [expr {$width + [wire_width $net] + 0.3}]
+    }
+    return $width
+}
 
 proc device_cell {block entry} {
     lassign $entry name kind sizes
@@ -233,7 +257,7 @@ proc column_nets {terminals ports} {
 }
 
 proc block {cell entries ports {columns right}} {
-    global track_pitch device_gap column_pitch export extent drawing
+    global device_gap export extent drawing
 
     set cells {}
     foreach entry $entries {
@@ -249,7 +273,7 @@ proc block {cell entries ports {columns right}} {
             lappend dry {*}[device_terminals $entry 0.0]
         }
         set drawing 1
-        set cursor [expr {[llength [column_nets $dry $ports]] * $column_pitch + 1.0}]
+        set cursor [expr {[columns_width [column_nets $dry $ports]] + 1.0}]
     }
     set row_top 0.0
     set row_bottom 0.0
@@ -273,17 +297,10 @@ proc block {cell entries ports {columns right}} {
         if {$net ni [set $list]} {lappend $list $net}
     }
     set track [dict create]
-    set k 0
-    foreach net $top_nets {
-        dict set track top,$net [expr {$row_top + 1.5 + $k * $track_pitch}]
-        incr k
-    }
-    set k 0
-    foreach net $bottom_nets {
-        dict set track bottom,$net [expr {$row_bottom - 1.5 - $k * $track_pitch}]
-        incr k
-    }
-    set cell_top [expr {$row_top + 1.5 + [llength $top_nets] * $track_pitch}]
+    lassign [stack $top_nets [expr {$row_top + 1.35}] 1] centres cell_top
+    dict for {net y} $centres {dict set track top,$net $y}
+    lassign [stack $bottom_nets [expr {$row_bottom - 1.35}] -1] centres cell_bottom
+    dict for {net y} $centres {dict set track bottom,$net $y}
 
     # columns past the last device, for ports and for nets on both sides
     set span [dict create]
@@ -292,24 +309,30 @@ proc block {cell entries ports {columns right}} {
         drop $terminal [dict get $track $side,$net]
         dict lappend span $side,$net $x
     }
-    set column_x [expr {$columns eq "left" ? 0.5 : $cursor + 0.5}]
+    set column_edge [expr {$columns eq "left" ? 0.3 : $cursor}]
     foreach net [column_nets $terminals $ports] {
+        set width [wire_width $net]
+        set half [expr {$width / 2.0}]
+        set column_x [expr {$column_edge + $half}]
         set sides [lmap side {bottom top} {expr {[dict exists $track $side,$net] ? $side : [continue]}}]
         set low [dict get $track [lindex $sides 0],$net]
-        rect metal3 [expr {$column_x - 0.15}] [expr {$low - 0.15}] [expr {$column_x + 0.15}] $cell_top
+        rect metal3 [expr {$column_x - $half}] [expr {$low - $half}] [expr {$column_x + $half}] $cell_top
         foreach side $sides {
-            via via3 $column_x [dict get $track $side,$net] 0.3
+            set y [dict get $track $side,$net]
+            rect via3 [expr {$column_x - $half}] [expr {$y - $half}] [expr {$column_x + $half}] [expr {$y + $half}]
             dict lappend span $side,$net $column_x
         }
-        dict set export $cell,$net [list $column_x $cell_top metal3]
-        set column_x [expr {$column_x + $column_pitch}]
+        dict set export $cell,$net [list $column_x $cell_top metal3 $width]
+        set column_edge [expr {$column_edge + $width + 0.3}]
     }
-    set right_edge [expr {max($column_x, $cursor - $device_gap)}]
+    set right_edge [expr {max($column_edge, $cursor - $device_gap)}]
 
     foreach key [dict keys $span] {
         set xs [lsort -real [dict get $span $key]]
         set y [dict get $track $key]
-        rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+        set half [expr {[wire_width [lindex [split $key ,] 1]] / 2.0}]
+        set end [expr {max(0.3, $half)}]
+        rect metal4 [expr {[lindex $xs 0] - $end}] [expr {$y - $half}] [expr {[lindex $xs end] + $end}] [expr {$y + $half}]
     }
 
     set index 1
@@ -318,7 +341,6 @@ proc block {cell entries ports {columns right}} {
         pin $net metal3 $x [expr {$y - 0.3}] $index
         incr index
     }
-    set cell_bottom [expr {$row_bottom - 1.5 - [llength $bottom_nets] * $track_pitch}]
     set extent($cell) [list 0 $cell_bottom $right_edge $cell_top]
     save $cell
 }
@@ -519,9 +541,9 @@ pin fb   metal3 -6.0  23.5  2
 pin vss  metal1 -11.0  0.0  3
 save divider
 
-dict set export divider,vout [list 18.3 24.5 metal3]
-dict set export divider,fb   [list 15.0 24.0 metal5]
-dict set export divider,vss  [list -11.0 0.0 metal1]
+dict set export divider,vout [list 18.3 24.5 metal3 0.3]
+dict set export divider,fb   [list 15.0 24.0 metal5 0.3]
+dict set export divider,vss  [list -11.0 0.0 metal1 0.3]
 set extent(divider) {-11.6 -23.0 22.0 26.6}
 
 # -----------------------------------------------------------------------------
@@ -535,18 +557,21 @@ set core_ports {vin vss vref vout gate ibias_amp ibias_buf amp_en amp_en_b full_
 set block_gap 10.0
 
 # rise from a block's port to a core track
-proc rise {x y layer track_y} {
+proc rise {x y layer width track_y track_width} {
+    set half [expr {$width / 2.0}]
+    set cut [list [expr {$x - $half}] [expr {$track_y - $track_width / 2.0}] \
+                  [expr {$x + $half}] [expr {$track_y + $track_width / 2.0}]]
     switch $layer {
         metal1 {
             rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
             via via1 $x $y 0.3
             via via2 $x $y 0.3
-            rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$track_y + 0.15}]
-            via via3 $x $track_y 0.3
+            rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$track_y + $half}]
+            rect via3 {*}$cut
         }
         metal3 {
-            rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$track_y + 0.15}]
-            via via3 $x $track_y 0.3
+            rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$track_y + $half}]
+            rect via3 {*}$cut
         }
         metal5 {
             rect metal5 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$track_y + 0.5}]
@@ -574,22 +599,21 @@ foreach key [dict keys $export] {
     lassign [split $key ,] cell net
     if {$net ni $nets} {lappend nets $net}
 }
-set k 0
-set span [dict create]
-foreach net $nets {
-    set track_y [expr {$core_top + 1.5 + $k * $track_pitch}]
+lassign [stack $nets [expr {$core_top + 1.35}] 1] span
+dict for {net track_y} $span {
+    set track_width [wire_width $net]
     set xs {-1.0}
     foreach cell {error_amp gate_buffer divider} {
         if {![dict exists $export $cell,$net]} continue
-        lassign [dict get $export $cell,$net] x y layer
+        lassign [dict get $export $cell,$net] x y layer width
         set x [expr {$x + [dict get $offset $cell]}]
-        rise $x $y $layer $track_y
+        rise $x $y $layer $width $track_y $track_width
         lappend xs $x
     }
     set xs [lsort -real $xs]
-    rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track_y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$track_y + 0.15}]
-    dict set span $net $track_y
-    incr k
+    set half [expr {$track_width / 2.0}]
+    set end [expr {max(0.3, $half)}]
+    rect metal4 [expr {[lindex $xs 0] - $end}] [expr {$track_y - $half}] [expr {[lindex $xs end] + $end}] [expr {$track_y + $half}]
 }
 
 set index 1
