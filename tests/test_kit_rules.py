@@ -13,11 +13,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "kit_rules.py"
 
-ACTIV  = (1, 0)
-PSD    = (14, 0)
-NWELL  = (31, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
+ACTIV     = (1, 0)
+PSD       = (14, 0)
+NWELL     = (31, 0)
+METAL1    = (8, 0)
+METAL2    = (10, 0)
 TOPMETAL2 = (134, 0)
 
 
@@ -60,10 +60,10 @@ def tie(x, y):
 
 def clean_boxes():
     boxes = tie(0, 0)
-    boxes.append((ACTIV, 10, 0, 12, 2))                  # N+ 11 um from the tie
-    boxes += [(NWELL, 40, -5, 80, 20), (ACTIV, 45, 0, 47, 2)]  # N+ inside a well
-    boxes += [(METAL1, 0, 10, 5, 10.5), (METAL1, 0, 10.75, 5, 10.95)]   # 0.25 um
-    boxes += [(METAL2, 0, 20, 5, 20.5), (METAL2, 0, 20.75, 5, 20.95)]   # 0.25 um
+    boxes += [(ACTIV, 10, 0, 12, 2)]                                   # N+ near the tie
+    boxes += [(NWELL, 40, -5, 80, 20), (ACTIV, 45, 0, 47, 2)]          # N+ in a well
+    boxes += [(METAL1, 0, 10, 5, 10.5), (METAL1, 0, 10.75, 5, 10.95)]  # 0.25 um apart
+    boxes += [(METAL2, 0, 20, 5, 20.5), (METAL2, 0, 20.75, 5, 20.95)]  # 0.25 um apart
     return boxes
 
 
