@@ -58,7 +58,7 @@ proc device {cell generator parameters} {
 # sources leave on Metal3 upwards from the middle of their Metal2 stripes,
 # gates and bulk taps leave downwards, and MIM plates leave on Metal5 and
 # TopMetal1. Every net has one Metal4 track above the row and one below, as
-# needed, and a Metal3 column past the last device joins the two and carries
+# needed, and a Metal3 column at one end of the row joins the two and carries
 # each port up out of the cell. The offsets below are those of the kit's
 # generators for hv MOS, rppd and cmim.
 
@@ -123,7 +123,7 @@ proc bulk_tap {x ring_bottom} {
     return [expr {$ring_bottom - 0.35}]
 }
 
-# terminals as {net x y side kind}, with the local wiring drawn
+# terminals as {net x y side layer}, with the local wiring drawn
 proc device_terminals {entry x} {
     lassign $entry name kind sizes nets
     set terminals {}
@@ -137,9 +137,10 @@ proc device_terminals {entry x} {
                 lassign $nets stripes gates bulk
             } else {
                 lassign $nets drain gate source bulk
-                set stripes [lmap k [lrange [lsearch -all [lrepeat [expr {$fingers + 1}] x] x] 0 end] {
-                    expr {$k % 2 ? $source : $drain}
-                }]
+                set stripes {}
+                for {set k 0} {$k <= $fingers} {incr k} {
+                    lappend stripes [expr {$k % 2 ? $source : $drain}]
+                }
                 set gates [lrepeat $fingers $gate]
             }
             if {[llength $stripes] != $fingers + 1 || [llength $gates] != $fingers} {
@@ -302,7 +303,7 @@ proc block {cell entries ports {columns right}} {
     lassign [stack $bottom_nets [expr {$row_bottom - 1.35}] -1] centres cell_bottom
     dict for {net y} $centres {dict set track bottom,$net $y}
 
-    # columns past the last device, for ports and for nets on both sides
+    # columns at the row's end, for ports and for nets on both sides
     set span [dict create]
     foreach terminal $terminals {
         lassign $terminal net x y side
