@@ -6,6 +6,7 @@ module sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic power_good,
     output logic bias_en,
     output logic amp_en,
     output logic full_drive,
@@ -28,6 +29,7 @@ module sequencer (
     localparam int BIAS_CYCLES    = 12;
     localparam int SOFT_CYCLES    = 24;
     localparam int OFF_MIN_CYCLES = 4;
+    localparam int GOOD_CYCLES    = 4;
 
     logic       gated_clk;
     logic       clock_enable;
@@ -40,6 +42,13 @@ module sequencer (
     logic [4:0] count;
     logic [4:0] count_next;
     logic       off_done;
+    logic       soft_done;
+    logic [1:0] good_sync;
+    logic       in_band;
+    logic [1:0] good_count;
+    logic       good_held;
+    logic       pgood_next;
+    logic       pgood_q;
 
     // -------------------------------------------------------------------------
     // Clock gate
@@ -78,12 +87,27 @@ module sequencer (
     assign request = en_sync[1];
 
     // -------------------------------------------------------------------------
+    // Power-good synchronizer
+    // -------------------------------------------------------------------------
+
+    // Cleared in OFF, so a stale in-band level from the last wake cannot
+    // shorten the next SOFT, and the stages rest at 0 while the clock is gated.
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n)          good_sync <= 2'b00;
+        else if (state == OFF) good_sync <= 2'b00;
+        else                   good_sync <= {good_sync[0], power_good};
+    end
+
+    assign in_band = good_sync[1];
+
+    // -------------------------------------------------------------------------
     // State machine
     // -------------------------------------------------------------------------
 
     // An en pulse that only one clk edge samples gives a single BIAS cycle
     // and then a full OFF minimum.
-    assign off_done = (count == 5'(OFF_MIN_CYCLES - 1));
+    assign off_done  = (count == 5'(OFF_MIN_CYCLES - 1));
+    assign soft_done = (count == 5'(SOFT_CYCLES - 1));
 
     always_comb begin
         state_next = state;
@@ -92,17 +116,21 @@ module sequencer (
             BIAS:    if (!request)                           state_next = OFF;
                      else if (count == 5'(BIAS_CYCLES - 1))  state_next = SOFT;
             SOFT:    if (!request)                           state_next = OFF;
-                     else if (count == 5'(SOFT_CYCLES - 1))  state_next = ON;
+                     else if (soft_done && in_band)          state_next = ON;
             ON:      if (!request)                           state_next = OFF;
             default:                                         state_next = OFF;
         endcase
     end
 
-    // Count resets on every state change and stops once it has nothing to time
+    // Count resets on every state change and stops once it has nothing to
+    // time. SOFT holds at its minimum while the output is short of its band,
+    // so an overload stays there under the current bound.
     always_comb begin
-        if (state_next != state)                            count_next = 5'd0;
-        else if (state == ON || (state == OFF && off_done)) count_next = count;
-        else                                                count_next = count + 5'd1;
+        if (state_next != state)                    count_next = 5'd0;
+        else if (state == ON)                       count_next = count;
+        else if (state == OFF && off_done)          count_next = count;
+        else if (state == SOFT && soft_done)        count_next = count;
+        else                                        count_next = count + 5'd1;
     end
 
     // Reset starts a full OFF minimum, so a reset while ON cannot shorten it
@@ -117,12 +145,33 @@ module sequencer (
     end
 
     // -------------------------------------------------------------------------
+    // pgood deglitch
+    // -------------------------------------------------------------------------
+
+    // pgood rises only after in_band has been high for GOOD_CYCLES edges, and
+    // falls on the first edge that sees in_band low. The run counts from SOFT,
+    // so a wake that ends on a steady output asserts pgood on entering ON.
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n)                               good_count <= 2'd0;
+        else if (!in_band || state == OFF)          good_count <= 2'd0;
+        else if (!good_held)                        good_count <= good_count + 2'd1;
+    end
+
+    assign good_held  = (good_count == 2'(GOOD_CYCLES - 1));
+    assign pgood_next = (state_next == ON) && in_band && good_held;
+
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n) pgood_q <= 1'b0;
+        else          pgood_q <= pgood_next;
+    end
+
+    // -------------------------------------------------------------------------
     // Outputs
     // -------------------------------------------------------------------------
 
     assign bias_en    = state[0];
     assign amp_en     = state[1];
     assign full_drive = state[2];
-    assign pgood      = state[2];
+    assign pgood      = pgood_q;
 
 endmodule
