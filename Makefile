@@ -4,7 +4,7 @@
 
 PYTHON    ?= python3
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS     := pass_device divider error_amp gate_buffer bias_cell level_shifter
+CELLS     := pass_device divider error_amp gate_buffer bias_cell level_shifter power_good
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
 

@@ -14,5 +14,6 @@ xtie_bias bias_en    vddl 0 sg13g2_tiehi
 xtie_amp  amp_en     vddl 0 sg13g2_tiehi
 xtie_full full_drive vddl 0 sg13g2_tiehi
 
-xdut vin 0 vddl vref pass vout bias_en amp_en full_drive ldo_analog
+xdut vin 0 vddl vref pass vout bias_en amp_en full_drive power_good ldo_analog
+xpgood_load power_good_sink power_good vddl 0 sg13g2_buf_1
 cdomain vout 0 400p

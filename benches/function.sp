@@ -1,6 +1,6 @@
-* Ledro whole-circuit function: wake, load, sleep, re-wake
+* Ledro whole-circuit function: wake, then load ramps up
 * =============================================================================
-* function.sp                           macro with sequencer, 23.5 us scenario
+* function.sp                     macro with sequencer, 0.1 to 5 to 20 mA
 * =============================================================================
 
 .include $ROOT/spice/core.spice
@@ -9,69 +9,69 @@
 .include $ROOT/spice/ldo.spice
 .include $ROOT/benches/macro_fixture.inc
 
-* wake at 0.2 us; 0.1 -> 5 -> 20 -> 0.1 mA in 1 us ramps at 5, 8.5 and 12 us;
-* sleep at 15.5 us, and re-wake at 17.7 us, when 0.1 mA has drained the
-* domain to about half
+* wake at 0.2 us at 0.1 mA, then 1 us ramps to 5 mA at 5 us and to 20 mA at
+* 7.5 us; the release and sleep are in function_release, the re-wake in rewake
 vsupply   vin_source 0 {vdd}
 vlogic    vddl       0 {vddl}
-ven       en_source  0 pwl(0 0 200n 0 201n {vddl} 15.5u {vddl} 15.501u 0
-+                         17.7u 0 17.701u {vddl})
-vload_set load_set   0 pwl(0 0.1 5u 0.1 6u 5 8.5u 5 9.5u 20 12u 20 13u 0.1)
+ven       en_source  0 pwl(0 0 200n 0 201n {vddl})
+vload_set load_set   0 pwl(0 0.1 5u 0.1 6u 5 7.5u 5 8.5u 20)
 
 .control
 set num_threads=1
-save v(vout) v(pgood) v(vddl) i(vload_meter)
-tran 1n 23.5u 0 5n
-wrdata function.txt v(vout) v(pgood) i(vload_meter)
+save v(vout) v(pgood) v(vddl)
+tran 1n 10u 0 5n
 
-* worst error while pgood is asserted. Each load ramp and the 2 us after it
-* are left out, because fast load transients are the undershoot row's.
-let pgood_high = v(pgood) gt (0.5 * v(vddl))
-let settled = 1 - (time ge 5u) * (time le 8u) - (time ge 8.5u) * (time le 11.5u) - (time ge 12u) * (time le 15u)
+meas tran logic_level avg v(vddl) from=0 to=10u
+let half = 0.5 * logic_level
+
+* worst error while pgood is asserted; each ramp and the 0.5 us after it are
+* the load-step rows' and are left out
+let pgood_high = v(pgood) gt half
+let settled = 1 - (time ge 5u) * (time le 6.5u) - (time ge 7.5u) * (time le 9u)
 let error_pct = 100 * abs(v(vout) - 1.2) / 1.2 * pgood_high * settled
-meas tran worst_error max error_pct from=0 to=23.5u
-meas tran pgood_time integ pgood_high from=0 to=23.5u
+meas tran worst_error max error_pct from=0 to=10u
+meas tran pgood_time integ pgood_high from=0 to=10u
+meas tran pgood_end min v(pgood) from=9.5u to=10u
 
-* the scenario must really happen: pgood high through the first wake's loads,
-* low in sleep, and the output discharged while asleep
-meas tran pgood_asleep max pgood_high from=16.2u to=17.7u
-meas tran vout_asleep avg v(vout) from=17.5u to=17.7u
+* the scenario must really happen: pgood high on the plateaus and at the end
 let vout_error_pct = worst_error
-if pgood_time lt 10u
-  echo "pgood was high for less than 10 us of the scenario"
+if pgood_time lt 2u
+  echo "pgood was high for less than 2 us of the scenario"
   let vout_error_pct = 100
 end
-if pgood_asleep gt 0
-  echo "pgood stayed high after en fell"
-  let vout_error_pct = 100
-end
-if vout_asleep gt 1.0
-  echo "the output did not discharge while asleep"
+if pgood_end lt half
+  echo "pgood was not high at 20 mA at the end of the run"
   let vout_error_pct = 100
 end
 echo "vout_error_pct = $&vout_error_pct"
 
-* peak and lowest output around the load ramps, for the datasheet
-meas tran ramp_peak_v max v(vout) from=5u to=15.5u
-meas tran ramp_low_v min v(vout) from=5u to=15.5u
+* peak and lowest output around the ramps
+meas tran ramp_peak_v max v(vout) from=5u to=10u
+meas tran ramp_low_v min v(vout) from=5u to=10u
 echo "ramp_peak_v = $&ramp_peak_v"
 echo "ramp_low_v = $&ramp_low_v"
 
-* re-wake from the half-charged domain, into +-2 % of 1.2 V; an output not
-* settled by the end counts as the whole 5.8 us window
-let deviation = abs(v(vout) - 1.2)
-meas tran rewake_end max deviation from=23u to=23.5u
-let rewake_settle_us = 5.8
-if rewake_end le 0.024
-  let last_exit = 1
-  meas tran last_exit when deviation=0.024 cross=last from=17.7u to=23.5u
-  let rewake_settle_us = (last_exit - 17.7u) * 1e6
-else
-  echo "re-wake did not settle into 2 % of 1.2 V"
+* longest time with pgood high and the output outside 3 % of 1.2 V, on a
+* uniform 1 ns grid
+linearize v(vout) v(pgood)
+let flagged = (abs(v(vout) - 1.2) gt 0.036) * (v(pgood) gt half)
+let step = time[1] - time[0]
+let run = 0
+let longest = 0
+let k = 0
+let points = length(flagged)
+while k lt points
+  if flagged[k] gt 0.5
+    let run = run + step
+    if run gt longest
+      let longest = run
+    end
+  else
+    let run = 0
+  end
+  let k = k + 1
 end
-echo "rewake_settle_us = $&rewake_settle_us"
-meas tran rewake_peak_v max v(vout) from=17.7u to=23.5u
-echo "rewake_peak_v = $&rewake_peak_v"
-echo "rewake_start_v = $&vout_asleep"
+let pgood_outside_us = longest * 1e6
+echo "pgood_outside_us = $&pgood_outside_us"
 .endc
 .end

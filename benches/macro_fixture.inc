@@ -11,8 +11,10 @@
 * stalled at clock edges with "trouble with node vin"
 rsupply    vin_source  vin  0.5
 crail      vin         0    100p
+* the reference's source impedance; benches sweep it over its stated range
+.param vref_impedance=10k
 vreference vref_source 0    0.6
-rreference vref_source vref 10k
+rreference vref_source vref {vref_impedance}
 
 * logic inputs through kit buffers on a bench supply of their own, so their
 * switching current is not counted as the macro's

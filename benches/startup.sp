@@ -18,11 +18,12 @@ ren_b         en_b_drive     en_b           1k
 * Cell under test, loaded by the consumers' PMOS diodes
 * ----------------------------------------------------------------------------
 
-xdut          vin 0 en en_b amp buf bias_cell
+xdut          vin 0 en en_b amp buf pg bias_cell
 vamp          diode_amp      amp            0
 vbuf          diode_buf      buf            0
 xload_amp     diode_amp      diode_amp      vin vin sg13_hv_pmos w=10u l=1u ng=1 m=1
 xload_buf     diode_buf      diode_buf      vin vin sg13_hv_pmos w=10u l=1u ng=1 m=1
+xload_pg      pg             pg             vin vin sg13_hv_pmos w=40u l=4u ng=4 m=1
 
 * ----------------------------------------------------------------------------
 * Reference copy
@@ -33,11 +34,12 @@ xload_buf     diode_buf      diode_buf      vin vin sg13_hv_pmos w=10u l=1u ng=1
 * start-up device does.
 vsupply_ref   supply_ref     0              {vdd}
 rsupply_ref   supply_ref     vin_ref        0.5
-xref          vin_ref 0 vin_ref 0 amp_ref buf_ref bias_cell
+xref          vin_ref 0 vin_ref 0 amp_ref buf_ref pg_ref bias_cell
 vamp_ref      diode_amp_ref  amp_ref        0
 vbuf_ref      diode_buf_ref  buf_ref        0
 xload_amp_ref diode_amp_ref  diode_amp_ref  vin_ref vin_ref sg13_hv_pmos w=10u l=1u ng=1 m=1
 xload_buf_ref diode_buf_ref  diode_buf_ref  vin_ref vin_ref sg13_hv_pmos w=10u l=1u ng=1 m=1
+xload_pg_ref  pg_ref         pg_ref         vin_ref vin_ref sg13_hv_pmos w=40u l=4u ng=4 m=1
 .ic v(xref.vbn)=0.7
 
 * ----------------------------------------------------------------------------

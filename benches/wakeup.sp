@@ -17,7 +17,7 @@ vload_set load_set   0 {iload * 1000}
 
 .control
 set num_threads=1
-save v(vout) v(pgood)
+save v(vout) v(pgood) v(vddl)
 tran 1n 8u 0 5n
 
 * the end value must be 1.2 V within 3 % and hold the 2 % band for 0.5 us,
@@ -42,5 +42,41 @@ echo "settle_us = $&settle_us"
 meas tran vout_peak_v max v(vout) from=200n to=8u
 echo "vout_peak_v = $&vout_peak_v"
 echo "vout_final_v = $&vout_final"
+
+* pgood must be asserted by the end of the run
+meas tran logic_level avg v(vddl) from=0 to=8u
+let half = 0.5 * logic_level
+meas tran pgood_end min v(pgood) from=7.5u to=8u
+let pgood_rise_us = 7.8
+if pgood_end gt half
+  meas tran pgood_at when v(pgood)=$&half rise=last from=200n to=8u
+  let pgood_rise_us = (pgood_at - 200n) * 1e6
+else
+  echo "pgood was not high at the end of the run"
+end
+echo "pgood_rise_us = $&pgood_rise_us"
+
+* longest time with pgood high and the output outside 3 % of 1.2 V, on a
+* uniform 1 ns grid
+linearize v(vout) v(pgood)
+let flagged = (abs(v(vout) - 1.2) gt 0.036) * (v(pgood) gt half)
+let step = time[1] - time[0]
+let run = 0
+let longest = 0
+let k = 0
+let points = length(flagged)
+while k lt points
+  if flagged[k] gt 0.5
+    let run = run + step
+    if run gt longest
+      let longest = run
+    end
+  else
+    let run = 0
+  end
+  let k = k + 1
+end
+let pgood_outside_us = longest * 1e6
+echo "pgood_outside_us = $&pgood_outside_us"
 .endc
 .end

@@ -2,7 +2,7 @@
 * ldo_analog.spice                     Ledro analog top, pass and vout apart
 * =============================================================================
 
-.subckt ldo_analog vin vss vddl vref pass vout bias_en amp_en full_drive
+.subckt ldo_analog vin vss vddl vref pass vout bias_en amp_en full_drive power_good
 
 * -----------------------------------------------------------------------------
 * Level shifters, vddl to vin
@@ -14,10 +14,17 @@ xshift_full vin vss vddl full_drive full_hv    full_hv_b    level_shifter
 * -----------------------------------------------------------------------------
 * Bias, regulation core and pass device
 * -----------------------------------------------------------------------------
-xbias vin vss bias_en_hv bias_en_hv_b ibias_amp ibias_buf bias_cell
+xbias vin vss bias_en_hv bias_en_hv_b ibias_amp ibias_buf ibias_pg bias_cell
 xcore vin vss vref vout gate ibias_amp ibias_buf amp_en_hv amp_en_hv_b
 +     full_hv full_hv_b core
 xpass vin gate pass pass_device
+
+* -----------------------------------------------------------------------------
+* Power-good detector on the output
+* -----------------------------------------------------------------------------
+* It runs from the bias enable, so its comparator has settled before SOFT.
+xpgood vin vss vddl vref vout bias_en_hv bias_en_hv_b ibias_pg power_good
++      power_good
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads between blocks
@@ -29,8 +36,11 @@ xwire_vin       vin          vss cparasitic c=2p
 xwire_gate      gate         vss cparasitic c=60f
 xwire_ibias_amp ibias_amp    vss cparasitic c=25f
 xwire_ibias_buf ibias_buf    vss cparasitic c=25f
+xwire_ibias_pg  ibias_pg     vss cparasitic c=25f
 xwire_vref      vref         vss cparasitic c=20f
-xwire_bias_en   bias_en_hv   vss cparasitic c=10f
+xwire_bias_en   bias_en_hv   vss cparasitic c=20f
+xwire_bias_en_b bias_en_hv_b vss cparasitic c=20f
+xwire_pgood     power_good   vss cparasitic c=10f
 xwire_amp_en    amp_en_hv    vss cparasitic c=15f
 xwire_amp_en_b  amp_en_hv_b  vss cparasitic c=15f
 xwire_full      full_hv      vss cparasitic c=10f
