@@ -57,8 +57,9 @@ echo "vout_error_pct = $&vout_error_pct"
 
 * longest time with pgood high and the output outside 3 % of 1.2 V, on a
 * uniform 1 ns grid
+set pgood_threshold = "$&half"
 linearize v(vout) v(pgood)
-let flagged = (abs(v(vout) - 1.2) gt 0.036) * (v(pgood) gt half)
+let flagged = (abs(v(vout) - 1.2) gt 0.036) * (v(pgood) gt $pgood_threshold)
 let step = time[1] - time[0]
 let run = 0
 let longest = 0
