@@ -1,6 +1,6 @@
-* Ledro whole-circuit function: wake, then load ramps up
+* Ledro whole-circuit function: wake, then a ramp to 5 mA
 * =============================================================================
-* function.sp                     macro with sequencer, 0.1 to 5 to 20 mA
+* function.sp                        macro with sequencer, 0.1 to 5 mA
 * =============================================================================
 
 .include $ROOT/spice/core.spice
@@ -9,45 +9,41 @@
 .include $ROOT/spice/ldo.spice
 .include $ROOT/benches/macro_fixture.inc
 
-* wake at 0.2 us at 0.1 mA, then 1 us ramps to 5 mA at 5 us and to 20 mA at
-* 7.5 us; the release and sleep are in function_release, the re-wake in rewake
+* wake at 0.2 us at 0.1 mA and a 1 us ramp to 5 mA at 5.8 us. The whole
+* scenario is split into runs short enough for CI: function_step (5 to 20 mA),
+* function_release (20 to 0.1 mA and sleep) and rewake.
 vsupply   vin_source 0 {vdd}
 vlogic    vddl       0 {vddl}
 ven       en_source  0 pwl(0 0 200n 0 201n {vddl})
-vload_set load_set   0 pwl(0 0.1 5u 0.1 6u 5 7.5u 5 8.5u 20)
+vload_set load_set   0 pwl(0 0.1 5.8u 0.1 6.8u 5)
 
 .control
 set num_threads=1
 save v(vout) v(pgood) v(vddl)
-tran 1n 10u 0 5n
+tran 1n 7.8u 0 5n
 
-meas tran logic_level avg v(vddl) from=0 to=10u
+meas tran logic_level avg v(vddl) from=0 to=7.8u
 let half = 0.5 * logic_level
 
-* worst error while pgood is asserted; each ramp and the 0.5 us after it are
+* worst error while pgood is asserted; the ramp and the 0.5 us after it are
 * the load-step rows' and are left out
 let pgood_high = v(pgood) gt half
-let settled = 1 - (time ge 5u) * (time le 6.5u) - (time ge 7.5u) * (time le 9u)
+let settled = 1 - (time ge 5.8u) * (time le 7.3u)
 let error_pct = 100 * abs(v(vout) - 1.2) / 1.2 * pgood_high * settled
-meas tran worst_error max error_pct from=0 to=10u
-meas tran pgood_time integ pgood_high from=0 to=10u
-meas tran pgood_end min v(pgood) from=9.5u to=10u
+meas tran worst_error max error_pct from=0 to=7.8u
+meas tran pgood_loaded min v(pgood) from=5.5u to=5.8u
 
-* the scenario must really happen: pgood high on the plateaus and at the end
+* the scenario must really happen: pgood high before the ramp
 let vout_error_pct = worst_error
-if pgood_time lt 2u
-  echo "pgood was high for less than 2 us of the scenario"
-  let vout_error_pct = 100
-end
-if pgood_end lt half
-  echo "pgood was not high at 20 mA at the end of the run"
+if pgood_loaded lt half
+  echo "pgood was not high before the ramp"
   let vout_error_pct = 100
 end
 echo "vout_error_pct = $&vout_error_pct"
 
-* peak and lowest output around the ramps
-meas tran ramp_peak_v max v(vout) from=5u to=10u
-meas tran ramp_low_v min v(vout) from=5u to=10u
+* peak and lowest output around the ramp
+meas tran ramp_peak_v max v(vout) from=5.8u to=7.8u
+meas tran ramp_low_v min v(vout) from=5.8u to=7.8u
 echo "ramp_peak_v = $&ramp_peak_v"
 echo "ramp_low_v = $&ramp_low_v"
 
