@@ -734,11 +734,11 @@ T {equal units, so both thresholds are resistor ratios (31.144 units in all):
 rising 0.6 V x 31.144/16 = 1.1679 V, falling 0.6 V x 31.144/16.019 = 1.1665 V;
 3.9 uA from vout; unit as in the feedback divider} -1360 300 0 0 0.2 0.2 {layer=8}
 T {---- hysteresis: tap select ----} -820 -640 0 0 0.3 0.3 {}
-T {on while good: falling
-threshold from tap_a} -720 -380 0 0 0.2 0.2 {layer=8}
-T {about 50 kOhm: holds sense on tap_b
-while MSA is off, and never lets it
-float while MSA turns on or off} -720 -140 0 0 0.2 0.2 {layer=8}
+T {on while good: the upper
+tap sets the falling threshold} -720 -380 0 0 0.2 0.2 {layer=8}
+T {about 50 kOhm: holds sense on the
+lower tap while MSA is off, and never
+lets it float while MSA switches} -720 -140 0 0 0.2 0.2 {layer=8}
 T {gate inputs only: no current
 flows through MSA or RS} -700 -40 0 0 0.2 0.2 {layer=8}
 T {---- comparator: PMOS pair, NMOS mirror, second stage ----} -140 -640 0 0 0.3 0.3 {}
@@ -756,12 +756,13 @@ T {offset share goes as 1/L;
 W/L keeps the pair
 saturated at ff, 105 C} 20 -70 0 0 0.2 0.2 {layer=8}
 T {matched to MN1} 370 -70 0 0 0.2 0.2 {layer=8}
-T {0.5 uA: a weak load
-lets MN3 trip low on first_out} 550 -220 0 0 0.2 0.2 {layer=8}
+T {0.5 uA: a weak load lets
+MN3 trip with the first
+stage output still low} 550 -220 0 0 0.2 0.2 {layer=8}
 T {trips near 0.5 V, so the
 first stage swings little;
 MN2 stays saturated} 550 -70 0 0 0.2 0.2 {layer=8}
-T {low while off} 690 -70 0 0 0.2 0.2 {layer=8}
+T {low while off} 690 -180 0 0 0.2 0.2 {layer=8}
 T {rail-to-rail tap select on vin} 790 -40 0 0 0.2 0.2 {layer=8}
 T {---- down shifter to vddl ----} 1160 -640 0 0 0.3 0.3 {}
 T {hv gates take the vin-level input;
