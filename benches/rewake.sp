@@ -10,7 +10,7 @@
 .include $ROOT/benches/macro_fixture.inc
 
 * The domain starts at 0.75 V with the regulator off, as after a short sleep,
-* and 0.1 mA drains it to about 0.65 V by the en edge at 0.5 us.
+* and 0.1 mA drains it to about 0.62 V by the en edge at 0.5 us.
 vsupply   vin_source 0 {vdd}
 vlogic    vddl       0 {vddl}
 ven       en_source  0 pwl(0 0 500n 0 501n {vddl})
