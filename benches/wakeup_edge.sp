@@ -36,7 +36,7 @@ vload_set load_set   0 {iload * 1000}
 .control
 set num_threads=1
 save v(vout) v(pgood) v(vddl)
-tran 1n 7u 0 10n
+tran 1n 7u 0 5n
 
 * the end value must be 1.2 V within 3 % and hold the 2 % band for 0.5 us,
 * so an output that never rises cannot pass on its own end value
