@@ -9,7 +9,7 @@ Ledro is a capacitor-less PMOS low-dropout regulator hard macro on IHP SG13G2.
 It regulates an accelerator's 1.2 V compute domain from a 1.6 to 2.0 V input
 rail, at 0.1 to 20 mA, with the domain's own 400 pF of decoupling as its only
 output capacitance. The domain is gated off between bursts, so the macro wakes
-through a clocked sequence and reports power-good as a sequence timer.
+through a clocked sequence, and pgood reports that the output is in its band.
 
 The loop is a PMOS pass device driven through a current-mode gate buffer by
 an error amplifier with a PI network. Two techniques carry it over the 35 to
@@ -48,15 +48,20 @@ divider        divider             12 rppd units of 10 kOhm, six a leg, two dumm
                                    8.2 um MIM across the upper leg
 bias cell      bias_cell           constant-gm beta multiplier (K = 4, 37 kOhm rppd), start-up
                                    device switched off by a detector, enable switches, two
-                                   10 uA sink outputs
+                                   10 uA sink outputs and a 1 uA sink for power_good
+power good     power_good          under-voltage detector on vout against vref: rppd divider
+                                   (10 kOhm units, 311 kOhm) with a switched tap for 2 mV of
+                                   hysteresis, PMOS comparator of 160/5 um a side on a 3 uA
+                                   tail, down shifter to vddl
 level shifter  level_shifter       cross-coupled hv PMOS latch with hv NMOS pull-downs
                                    (W_n/W_p = 4) on a shared footer, vddl-present detector
                                    with hysteresis; three copies
 sequencer      sequencer           thermometer-coded state machine, 5-bit counter, two-flop
-                                   synchronizers for en and reset, kit clock gate;
-                                   12 flip-flops and 56 standard cells
-core           core (SPICE)        error_amp, gate_buffer and divider
-analog top     ldo_analog (SPICE)  core, pass device, bias cell, level shifters, wire loads
+                                   synchronizers for en, reset and power_good, pgood
+                                   deglitch, kit clock gate
+core           core (SPICE)        error_amp, gate_buffer and divider; drawn by layout/core.tcl
+analog top     ldo_analog (SPICE)  core, pass device, bias cell, power_good, level shifters,
+                                   wire loads
 macro          ldo (SPICE)         ldo_analog with pass tied to vout, and the sequencer
 =============  ==================  ==========================================================
 
@@ -87,11 +92,11 @@ vin     supply     1.6 to 2.0 V     input rail, pass-device source
 vout    output     1.2 V            regulated output, 0.1 to 20 mA
 vss     ground     0 V              common ground of both domains
 vddl    supply     1.08 to 1.32 V   always-on logic supply
-vref    input      0.6 V            reference, high impedance
+vref    input      0.6 V            reference, source of 1 to 50 kOhm
 clk     input      10 MHz           sequencer clock
 rst_n   input      logic            asynchronous reset, active low
 en      input      logic            wake request, asynchronous
-pgood   output     logic            high once the sequence reaches ON
+pgood   output     logic            high in ON while the output is in its band
 ======  =========  ===============  ============================================
 
 vin must be within its range before en rises. While vddl is absent the level
@@ -111,14 +116,43 @@ State  Length        bias_en  amp_en  full_drive  pgood  Analog condition
 =====  ============  =======  ======  ==========  =====  ===========================================
 OFF    until en      0        0       0           0      pass gate at vin, soft-start node follows fb
 BIAS   12 cycles     1        0       0           0      bias starts, amplifier output preset
-SOFT   24 cycles     1        1       0           0      reference ramps from fb, pass current bounded
-ON     until en low  1        1       1           1      bound released
+SOFT   24 cycles     1        1       0           0      reference ramps from fb, pass current bounded;
+       and until                                         lasts until power_good is high
+       power_good
+ON     until en low  1        1       1           0/1    bound released; pgood follows power_good
 =====  ============  =======  ======  ==========  =====  ===========================================
 
 The soft-start capacitor follows the feedback node while the regulator is
 off, so a wake-up ramps from the output's present voltage and a quick
-re-enable does not pull a charged domain down. pgood is a sequence timer. It
-rises with full_drive and says nothing about the output's level by itself.
+re-enable does not pull a charged domain down. SOFT ends only when the
+synchronized power_good is high, so an output that cannot reach its band (an
+overload) stays in SOFT under the current bound with pgood low.
+
+The power_good detector compares a divided copy of vout with vref. Its
+thresholds are set by the divider's resistor ratio, and a switched tap gives
+the hysteresis. In ON, pgood falls on the first clock edge after the
+synchronized power_good falls, and rises after four consecutive in-band
+samples, because the 2 mV hysteresis lets a settling output cross the
+threshold several times. The table below gives the detector's figures from
+its own bench (power_good) at typical.
+
+=====================================  ============================
+Figure                                 Value
+=====================================  ============================
+rising threshold                       1.1686 V
+falling threshold                      1.1668 V
+spread over 20 mismatch samples        0.66 mV sigma (output-referred)
+delay, 1.2 to 1.160 V step             1.0 us (1.3 us at slow)
+current from vin, enabled              4.1 uA, and 3.9 uA from vout
+pgood latency                          1.6 us at most
+=====================================  ============================
+
+The pgood latency is the detector's delay plus at most three clock cycles
+(two synchronizer flip-flops and the pgood register). Every macro bench
+fails when pgood is high with the output outside 3 % of 1.2 V for longer
+than the latency. The soft-start resistor is in series with the reference's
+source, so the wake-up time depends on it: the wake-up rows hold for a source
+of 1 to 50 kOhm, and the wake-up bench runs at both ends.
 
 5. Performance
 ==============
@@ -201,21 +235,31 @@ hold the enables with tie cells, because an operating point of the
 sequencer's latches is not defined; the benches of the macro run the
 synthesized sequencer on the kit's standard-cell transistors.
 
-=============  ===========  =====================================================
-Bench          Circuit      Analysis
-=============  ===========  =====================================================
-regulation     ldo_analog   .dc load sweep 0.1 to 20 mA, mismatch samples
-stability      ldo_analog   two .ac runs, Middlebrook double injection
-psrr           ldo_analog   .ac on vin at 10 kHz, 20 mA
-noise          ldo_analog   .noise 10 Hz to 100 kHz, sparse solver
-load_step      ldo_analog   1 to 20 mA in 100 ns and back, then releases
-startup        bias_cell    enable edge, against a copy started by force
-wakeup         ldo          transient from the en edge
-function       ldo          wake, 0.1, 5, 20, 0.1 mA, sleep, re-wake
-quiescent      ldo          supply currents after wake-up, less the load
-powerdown      ldo          en low, clock running
-vddl_absent    ldo          vin up with vddl at 0 V, then a vddl ramp in reset
-=============  ===========  =====================================================
+=================  ===========  =====================================================
+Bench              Circuit      Analysis
+=================  ===========  =====================================================
+regulation         ldo_analog   .dc load sweep 0.1 to 20 mA, mismatch samples
+stability          ldo_analog   two .ac runs, Middlebrook double injection, at 0.1,
+                                1, 5 and 20 mA
+psrr               ldo_analog   .ac on vin at 10 kHz, 20 mA
+noise              ldo_analog   .noise 10 Hz to 100 kHz, sparse solver
+load_step          ldo_analog   1 to 20 mA in 100 ns and back, then releases
+quiet              ldo_analog   2 us at a constant 0.1 and 20 mA after a small kick,
+                                mismatch samples
+startup            bias_cell    enable edge, against a copy started by force
+power_good         power_good   thresholds on a slow staircase, delay, currents
+wakeup             ldo          transient from the en edge, at three loads and at
+                                both ends of the reference's source impedance
+wakeup_edge        ldo          wake-up of parts at both edges of the accuracy
+                                window (an offset on the core's reference)
+function           ldo          wake, 0.1 mA, ramp to 5 mA
+function_step      ldo          wake, 5 mA, ramp to 20 mA
+function_release   ldo          wake, 20 mA, ramp to 0.1 mA, sleep
+rewake             ldo          re-wake of a half-charged domain
+quiescent          ldo          supply currents after wake-up, less the load
+powerdown          ldo          en low, clock running
+vddl_absent        ldo          vin up with vddl at 0 V, then a vddl ramp in reset
+=================  ===========  =====================================================
 
 Sources have a real impedance: vin 0.5 Ohm (with 100 pF of rail decoupling
 in the macro benches), vref 10 kOhm, and each logic input 10 kOhm and 20 fF
@@ -224,12 +268,40 @@ beside an ideal 400 pF, and during wake-up and power-down it follows the
 output below 0.1 V. The schematics carry the kit's wire-load element on their
 main nets, and their junction areas are computed by the kit's MOS model from
 width and finger count. Every figure in this datasheet is from schematic
-runs; no block is drawn yet.
+runs. The regulation core is drawn (section 8) and judged extracted in its
+own configuration, signoff/core.toml, but the macro's runs still simulate
+its schematic.
 
-8. Limitations
+8. Layout
+=========
+
+layout/core.tcl draws the regulation core in Magic with the kit's device
+generators: error_amp, gate_buffer and divider as sub-cells of core, joined
+by straight wires on fixed Metal4 tracks, with 1.2 um tracks for vin, vss and
+vout. Every device has its own guard ring, so every N+ area has a substrate
+tie within 20 um. The divider is one array of 14 rppd units with a dummy at
+each end, interleaved so that both legs share their centroid, with its MIM
+beside it. The amplifier's mirror is drawn ABBA in 1 um fingers with shorted
+dummies. The input pair of this amplifier has a well for each device (each
+body on its own source), so it cannot be interdigitated. The core measures
+1378.5 um by 119.7 um (164,942 um2) and passes the kit's DRC and LVS in
+signoff/core.toml, where the planted fault divider_fb_via (a missing Via3 on
+fb) fails LVS. scripts/kit_rules.py measures LU.b and the wide-metal spacing
+rules on the same GDS.
+
+.. image:: img/core_layout.png
+
+The extracted wiring on the high-impedance nets is 230 to 360 fF (fb
+324 fF, drive 359 fF, zero 229 fF, gate 282 fF), against the 10 to 30 fF
+estimated on the schematic. signoff reports core_accuracy at 0.655 % at
+typical, 0.841 % at slow and 1.254 % at fast, but marks the row as schematic
+while the pass device, bias cell, level shifters and power_good have no
+layout (a pending row).
+
+9. Limitations
 ==============
 
-The first cut has the open items below. Each is a row of signoff/pending,
+This release has the open items below. Each is a row of signoff/pending,
 which CI prints.
 
 - After a step or ramp up, the droop boost overdrives the pass device. The
@@ -240,10 +312,13 @@ which CI prints.
 - The undershoot misses at every corner, at typical by 0.1 mV on the step
   that follows a release. PSRR and the release and wake-up peaks miss at the
   slow or fast corner, as the table in section 5 shows.
-- At the slow corner, pgood can rise before a re-wake from a half-charged
-  domain has settled, because it is a sequence timer.
 - Output noise is about 3.5 times the stretch goal of 80 uV.
-- No block is drawn. The regulation core's layout, its extraction and the
-  extracted runs, the loop model, the sequencer's self-checking bench, reset
-  test and OpenROAD flow, and the planted layout, model and logic faults come
-  later.
+- The macro's runs simulate the core's schematic. With the extracted core
+  in their place, the margin at 1 and 5 mA fell to about 15 deg and the slow
+  regulation sweep lost convergence (a copy of the configuration, typical
+  and slow), so the extracted wiring has to be taken into the design first.
+- The power_good detector sees under-voltage only, so pgood stays high
+  through the tail of a release overshoot (function_release, up to 3.32 %
+  at fast).
+- The loop model, the sequencer's self-checking bench, reset test and
+  OpenROAD flow, and the planted model and logic faults come later.

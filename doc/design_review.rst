@@ -100,3 +100,149 @@ notes) and, for leakage, from the powerdown bench of the clean-clone CI run.
        may fire because the output is below its target. Project rows
        step_overshoot (bench load_step) and ramp_overshoot and ramp_dip
        (bench function) hold it and are pending (design notes 1.14).
+
+2. Review of the first cut
+==========================
+
+The first cut was reviewed as built, and the plan's revision was reviewed
+again before the second round. The table below gives each finding with the
+state of its fix in this release and the row, bench or run that covers it.
+Figures named here come from the runs named in the design notes and in the
+results table of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R3-1
+     - The droop boost, level gate, overshoot comparator and shunt,
+       rising-slope path and unwind are thresholded switches outside the
+       small-signal loop, and they ring after steps and ramps.
+     - high
+     - Open. Seven class-AB fast paths were simulated (design notes 1.17);
+       none met every row, so the first cut's gate buffer stays in this
+       release. The best, an adaptive tail on a single-tail pair with an
+       exponential gate sink, gave 134 to 171 mV but misses the 1 mA margin.
+     - Rows undershoot, step_overshoot, release_overshoot, ramp_overshoot
+       and ramp_dip (all pending), at every corner
+   * - R3-2
+     - A limit cycle that no row sees: mismatch sample 8 at 0.1 mA
+       oscillates at 27 MHz.
+     - high
+     - Bench quiet built: 2 us at a constant 0.1 and 20 mA after a 2 pC
+       kick, 10 mismatch samples at every corner. It finds the first cut's
+       limit cycles (161.5 mV at typical, 378.8 mV at fast), so the fix
+       waits for the fast path of R3-1.
+     - Project rows quiet_output, quiet_idle_light and quiet_idle_heavy
+       (pending)
+   * - R3-3
+     - Amplifier offset set by its separate tails and small mirror through
+       the degeneration: output sigma 14 to 17.5 mV.
+     - high
+     - Open in the product. A single tail with split degeneration and an
+       8/32 um mirror gave an output sigma of 2.1 to 2.5 mV but cost the
+       0.1 mA margin (39 deg), and the adaptive-tail pair of attempt g gave
+       1.7 to 2.0 mV (design notes 1.17). make mismatch runs 50 samples.
+     - Row vout_accuracy (10 samples, every corner); project rows
+       accuracy_budget_low and accuracy_budget_high (pending); make mismatch
+   * - R3-4
+     - pgood is the ON state alone: it asserts during a slow re-wake with
+       the output at 1.160 V.
+     - high
+     - power_good leaf: a resistor-ratio divider on vout against vref, a
+       large-area comparator with a switched tap for hysteresis, and a down
+       shifter to vddl. The sequencer synchronizes it, SOFT waits for it,
+       and pgood follows it in ON through a deglitch. The slow re-wake now
+       reads 0.41 %.
+     - Rows function_typical, function_corners; project rows
+       power_good_rise, power_good_fall, power_good_delay and the
+       pgood_band rows of every macro bench
+   * - R3-5
+     - The function figure leaves out each load ramp and the 2 us after it.
+     - medium
+     - Each function run leaves out 0.5 us after a ramp.
+     - Rows function_typical and function_corners, and the error rows of
+       function_step, function_release and rewake
+   * - R3-6
+     - The leaf schematics are netlists typed out by a writer, with no wire.
+     - medium
+     - The writer, its scripts and its regeneration test are deleted.
+       error_amp, gate_buffer, bias_cell, level_shifter and power_good are
+       drawn with wires; pass_device and divider are written by short
+       scripts beside them, whose output a test compares.
+     - Reading of xschem/; tests/test_generated.py
+   * - R3-7
+     - CI passes its time-out on a loaded machine (function at fast).
+     - high
+     - The whole-circuit scenario runs as four benches (function,
+       function_step, function_release and rewake).
+     - .ci/run on a clean clone; run times in the README
+   * - R3-8
+     - regulation, stability, psrr and noise reach their operating point
+       only through the transient fallback.
+     - medium
+     - The small-signal benches load vout with a current that follows the
+       output below 0.1 V, as the macro benches do, so the false operating
+       point with the output below ground is gone. Its slope is zero at
+       1.2 V, so the small-signal result is the current source's.
+     - Signoff notes of the stability, psrr and noise runs
+   * - R3-9
+     - PSRR 35 dB at slow and 20 mA.
+     - high
+     - Cause found, fix open: at ss, 1.6 V, -20 C and 20 mA the pass device
+       sits at the knee of its output curve (design notes 1.18). The loop
+       gain at 10 kHz is printed by the stability bench.
+     - Row psrr (pending); figure loop_gain_10khz_db
+   * - R3-10
+     - Wake-up overshoot at fast, and a soft-start that depends on the
+       reference's source.
+     - medium
+     - Open for the overshoot. The soft-start RC (about 100 kOhm and 5 pF)
+       is in series with the reference's source, so the wake-up is stated
+       for a source of 1 to 50 kOhm and run at both ends.
+     - Row wakeup_overshoot (pending at fast); project rows
+       wakeup_time_reference and wakeup_overshoot_reference
+   * - R3-A
+     - A linear derivative path cannot carry the step.
+     - high
+     - The charge case is written out (design notes 1.16): about 0.13 S
+       within 20 ns of the edge. No linear path was built.
+     - Row undershoot at slow (pending)
+   * - R3-B
+     - A fast path's own loop can cross over above its poles, and its gain
+       varies with load.
+     - high
+     - The stability bench reports the worst of every crossing of abs(T)
+       with 1, and a margin row at 1 and 5 mA is added. It caught attempt g
+       of the fast path at 17 to 19 deg.
+     - Rows phase_margin and phase_margin_mid_load at every corner
+   * - R3-C
+     - A clock gate opened by en alone never leaves ON.
+     - low
+     - The clock gate stays open until the machine is at rest in OFF, as in
+       the first cut.
+     - Row powerdown_current
+   * - R3-D
+     - The power_good window can hang a good part in SOFT.
+     - high
+     - The window is 1.164 to 1.172 V. The measured thresholds are
+       1.1686 V rising and 1.1668 V falling at typical, with a 3 sigma
+       spread of about 2.0 mV over 20 samples. Parts at both edges of the
+       window are run by bench wakeup_edge, with an offset on the core's
+       reference inside the bench.
+     - Project rows accuracy_budget_low and accuracy_budget_high,
+       power_good_rise, power_good_fall, pgood_assert_edges and
+       wakeup_time_edges (pending)
+   * - R3-E
+     - pgood's latency is not stated.
+     - medium
+     - The latency is 1.6 us (detector at most 1.3 us, then at most three
+       clock cycles), stated in the datasheet, and every macro bench fails
+       when pgood is high with the output outside 3 % for longer than that.
+     - The pgood_band rows of wakeup, wakeup_edge, function,
+       function_step, function_release and rewake
