@@ -303,7 +303,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    5 ns limit as well. Trapezoidal integration in place of the 5 ns limit
    also cleared it, but the options are shared by every bench, so gear stays.
 
-3.9 pgood ahead of a slow re-wake (open)
+3.9 pgood ahead of a slow re-wake (closed by 4.1)
    In the function scenario at the slow corner, the output drains from 0.71 V
    to about 0.2 V through BIAS, because the 0.1 mA load keeps drawing while
    the pass device is still off, and the soft-start ramp then starts from
@@ -319,3 +319,102 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    185.4 mV), PSRR at slow (35.0 dB), the wake-up peak at fast (1.434 V at
    5 mA) and the release peak at slow and fast (1.407 and 1.346 V). No fix
    has been tried. Each is a pending row with these figures.
+
+3.11 Whole-circuit run over its time limit
+   The scenario of one 10 us run took 9 min 3 s at typical on a loaded
+   machine. It is now four runs (function, function_step, function_release
+   and rewake) of about 5 to 7.3 us, each with the wake-up that leads to its
+   load, and each leaves out only 0.5 us after a ramp. At slow the function
+   run judges no instant, because pgood rises at about 5.3 us and falls again
+   in the ramp's dip (pending row function_coverage).
+
+3.12 False operating point of the small-signal benches
+   With an ideal current-source load, the operating point of the stability
+   and PSRR benches at slow and 20 mA had vout at -5.8 V: fb below ground
+   turned on the soft-start follower, which shorted the ramped reference to
+   fb, and the pair sat balanced. A .nodeset on vout did not move it. The
+   load now follows the output below 0.1 V, as in the macro benches, and its
+   slope at 1.2 V is zero.
+
+4. Power good
+=============
+
+4.1 Detector and sequencer
+   The first cut's pgood was the ON state. power_good now compares a
+   resistor-ratio copy of vout with vref, SOFT waits for it, and pgood
+   follows it in ON. The slow re-wake of note 3.9 reads 0.41 % (rewake bench,
+   slow, a run on the branch that built it).
+
+4.2 Comparator too slow
+   The first detector did not trip within 2 us of a step to 1.160 V, because
+   its second stage needed a large swing at tens of nA. A short 10/0.45 um
+   second stage on a 0.5 uA load and a 3 uA tail fixed it.
+
+4.3 Speed-up capacitor
+   A MIM across the divider's top leg over-compensated the divider and
+   slowed its settling after enable. It was removed, and the divider units
+   went from 20 to 10 kOhm.
+
+4.4 Mirror headroom at fast
+   A 4/25 um mirror needed 1.07 V at fast, which pushed the input pair into
+   triode, so power_good never asserted there. The mirror is 8/25 um.
+
+4.5 Offset
+   With an 8/12.5 um mirror the 3 sigma spread was 3.24 mV at the output. A
+   25 um length brought it to about 2.0 mV over 20 samples at typical.
+
+4.6 Hysteresis that floated
+   With two NMOS tap switches the comparator's output sat at 0.84 V near the
+   threshold, both switches were off and the input floated. One switch driven
+   rail to rail, with a 50 kOhm rppd that holds the lower tap, replaced them.
+
+4.7 Thresholds read on a ramp
+   A ramp read thresholds 4 to 10 mV apart, because the comparator's delay at
+   small overdrive stretched the hysteresis. The bench steps a staircase of
+   0.2 mV held 8 us instead, and the divider was trimmed twice to centre the
+   thresholds.
+
+4.8 Parts at the window's edges (open)
+   A part whose output sits at 1.1725 V (an offset of -16 mV on the core's
+   reference, in a bench copy run for 11 us) reaches ON, but pgood rises
+   8.1 us after en: the soft-start's last millivolts take until about 6.5 us,
+   and the detector needs about 1.5 us at 1 mV of overdrive. The high-edge
+   run stopped on "timestep too small" at 4 us with a 10 ns step limit. Both
+   are pending (pgood_assert_edges, pgood_band_edges, wakeup_time_edges).
+
+5. Layout
+=========
+
+5.1 Ideal element in the LVS schematic
+   LVS refused the kit's wire-load element (cparasitic) as an ideal element.
+   The core's LVS schematic is built from the leaves without it.
+
+5.2 Port label on a sub-cell
+   The vss label sat on a shape of a sub-cell. A Metal1 tab in the top cell
+   carries it.
+
+5.3 pSD lost on a second write
+   A second `gds write` of the same cells in one Magic session dropped the
+   pSD over the rppd bodies, and LVS found no rppd. Only core.gds is written.
+
+5.4 Gate contact at one end only
+   Contacting the gate only at the bottom (topc 0) made the kit's generator
+   draw pSD that fails pSD.i and pSD.j. Both ends are contacted.
+
+5.5 Dummy not dropped
+   An ABBA dummy with its gate on vss and its drain and source on the mirror
+   net was compared as a device (36 against 35 NMOS). The dummies are fully
+   shorted.
+
+5.6 Regulation sweep on the extracted core at slow
+   With the default iteration limits the extracted core's DC sweep at slow
+   fell back to gmin and source stepping and left false solutions (up to
+   1.595 V, 32.9 %). signoff/core.toml raises itl1 and itl2 to 500, and the
+   sweep converges at every point.
+
+5.7 Wiring far above the estimates (open)
+   The first placement put 643 fF on fb. Reordering the devices took it to
+   324 fF, but drive, zero and gate still carry 229 to 359 fF against 10 to
+   30 fF estimated. The divider's MIM was matched to the estimated fb
+   capacitance, and the macro with the extracted core loses margin at 1 and
+   5 mA (pending row layout).

@@ -27,6 +27,8 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
         |                                                      |
    level shifters <---- sequencer <--- clk, rst_n, en      400 pF, load
    (bias_en, amp_en, full_drive)   (vddl)  ---> pgood
+                            ^
+        power_good (vout against vref) --- down shifter
 ```
 
 ## Results
@@ -79,6 +81,17 @@ flow_hold have nothing to measure yet.
 
 ![Load step and releases](doc/img/load_step.png)
 
+## Layout
+
+The regulation core (error amplifier, gate buffer and divider) is drawn by
+layout/core.tcl in Magic with the kit's device generators and joined by
+straight wires on fixed tracks. It measures 1378.5 by 119.7 um, 164,942 um2,
+and passes the kit's DRC and LVS in signoff/core.toml. The macro's runs in
+signoff/ldo.toml still simulate the core's schematic (signoff/pending, row
+layout).
+
+![Regulation core layout](doc/img/core_layout.png)
+
 ## Use
 
 Two commands do all the work from a clone, once the tools below are on the
@@ -87,7 +100,9 @@ machine and `python3 -m pip install -r requirements.txt` has run:
 | Command       | What it does |
 |---------------|--------------|
 | `make test`   | the project's own tests (pytest), the loop-gain code among them |
-| `make signoff`| builds the schematics, netlists and the sequencer from source, then runs `signoff run` on every configuration in signoff/ |
+| `make signoff`| builds the netlists, the sequencer and the core's layout from source, then runs `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the regulation core with layout/core.tcl in Magic (build/layout/core.gds) and builds its LVS schematic |
+| `make kit_rules` | measures LU.b and the wide-metal spacing rules on the core's GDS with scripts/kit_rules.py |
 
 Two longer runs stay outside CI. Each writes a report under build/ that
 names its run folders, and records failures as well.
@@ -108,8 +123,8 @@ minutes on 8 cores. While designing, one bench at one corner runs as
 ## Tools
 
 The flow needs `signoff` (the project's sign-off command), ngspice, xschem,
-yosys (with read_slang built in), Python 3 with numpy and pytest, and the
-IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the sign-off: its last line is
+yosys (with read_slang built in), Magic, Python 3 with numpy, pytest and the
+klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the sign-off: its last line is
 SIGNOFF PASS, OPEN or FAIL, and only SIGNOFF PASS is signed off. OPEN means
 that everything that failed is listed in signoff/pending.
 
@@ -120,8 +135,9 @@ that everything that failed is listed in signoff/pending.
 | xschem/                | leaf cells as xschem schematics, the sources of the netlists; the pass device and divider are written by the scripts beside them |
 | spice/                 | hand-written SPICE levels: core, ldo_analog, ldo |
 | rtl/                   | the sequencer in SystemVerilog |
-| scripts/               | synthesis script, gate-level-to-SPICE converter, datasheet plots, corner crossings |
+| scripts/               | synthesis script, gate-level-to-SPICE converter, datasheet plots, corner crossings, kit-rules check |
 | ledro/                 | Python product code: Middlebrook loop gain, mismatch statistics |
+| layout/                | Magic Tcl script of the regulation core, the EXTBlock fix-up and the picture's renderer |
 | benches/               | ngspice testbenches, one per figure group |
 | signoff/               | sign-off configuration, locked limits, pending list |
 | tests/                 | pytest tests, hand-written cases and planted faults |
