@@ -148,13 +148,20 @@ that everything that failed is listed in signoff/pending.
 Everything not met or not built is listed in signoff/pending, which CI
 prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short:
 
-- Rows missed on the schematic: function_corners (slow re-wake), undershoot,
-  wakeup_overshoot, psrr, release_overshoot, step_overshoot, ramp_overshoot
-  and ramp_dip, with their best figures in the table above.
-- The boost overdrives the pass device after a step or ramp up, and the
-  overshoot shunt then rings (design notes, section 1.14). This is the
-  main open design item.
-- Not built yet: the Python loop model and its comparison row, the layout of
-  the regulation core and the extracted runs, the sequencer's self-checking
-  bench, reset test and OpenROAD flow, the planted model, layout and logic
-  faults, and the kit-rules script.
+- The class-AB fast path and the single-tail amplifier of the second round
+  are not in this release. Seven fast paths were simulated and none met
+  every row together (design notes 1.17), so the first cut's droop boost and
+  overshoot shunt stay, and with them the misses of undershoot, the step,
+  release and ramp peaks, and the limit cycles that the quiet bench finds.
+- The amplifier's mismatch misses the accuracy budget's project rows,
+  although vout_accuracy holds.
+- PSRR at slow: the pass device sits at the knee of its output curve there
+  (design notes 1.18).
+- The drawn core is judged in signoff/core.toml, but the macro's runs still
+  simulate its schematic; signoff marks core_accuracy as schematic while the
+  other blocks have no layout (a tool row).
+- Parts at the edges of the accuracy window: late pgood and an unfinished
+  run; the function run at slow judges no instant.
+- Not built yet: the Python loop model and its comparison row, the
+  sequencer's self-checking bench, reset test and OpenROAD flow, and the
+  planted model and logic faults.
