@@ -209,9 +209,28 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    for the first cut, but the 0.1 mA margin fell to 39 deg, because its
    transconductance is 2.8 times the first cut's, and with 300 kOhm at
    0.5 uA a side it fell to 25 deg and the slow corner lost headroom
-   (2.26 % at 1.6 V, -20 C, 20 mA). Attempt g is the starting point of the
-   next round. Its open points are the fast path's rest gain at 1 to 5 mA,
-   the supply path into the amplifier output, and the pass width.
+   (2.26 % at 1.6 V, -20 C, 20 mA).
+
+   h. Attempt g retuned over 253 runs in copies of the benches at the three
+      corners (run folders under /tmp/core_tune, not kept): a 3.6 uA
+      amplifier floor with Rz cut by 8 and a wider MZ (so the proportional
+      gain stays and the loop gain at 10 kHz rises 9 to 15 dB), Cz of 21 um,
+      MD of 60 um, a 7 um diode slice (1:286), a stronger pull-up, and the
+      pass replica kept only, and weakly, on the droop side. It gave
+      undershoot of 135.6, 147.9 and 130.6 mV (typical, slow, fast), release
+      peaks up to 1.3077, 1.3084 and 1.3195 V, margins of at least 48.8,
+      52.8 and 45.1 deg over 0.1, 1, 5 and 20 mA, PSRR of 51.4, 44.9 and
+      53.3 dB without a supply MIM, an output within 1.1956 to 1.2085 V at
+      3 sigma over 10 samples, wake-up in 4.05 to 4.65 us with peaks up to
+      1.2745 V, and at most 0.04 mV peak to peak in the quiet bench. It
+      misses the quiet bench's idle-current rows at fast (246 to 328 uA at
+      0.1 mA, 331 to 415 uA at 20 mA), and the quiet bench's operating point
+      fails at slow and 20 mA in 7 of 10 samples. The fast margin and
+      release peak have almost no room, the load step and stability were not
+      run with mismatch, and the macro benches (function runs, quiescent)
+      were not run. It came too late in this round to be drawn, laid out and
+      signed off, so it is the starting point of the next. Its netlists are
+      in section 6.
 
 1.18 Pass device at the edge of saturation at slow (open)
    In the load_step bench at slow (ss, 1.6 V, -20 C) the pass gate sits at
@@ -418,3 +437,90 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    30 fF estimated. The divider's MIM was matched to the estimated fb
    capacitance, and the macro with the extracted core loses margin at 1 and
    5 mA (pending row layout).
+
+6. Candidate core of the next round
+===================================
+
+The netlists below are those of attempt h in note 1.17, as the exploration
+runs simulated them with the divider, pass device and the rest of the macro
+unchanged. In core.spice the amplifier's tail node boost joins the two cells
+in place of fb and vref_soft on the gate buffer, and the gate buffer takes
+full_drive_b as well. They are a record of the runs, not a source of the
+product, and carry no size reasons yet.
+
+::
+
+   .subckt error_amp vin vss vref fb vref_soft drive zero gate preset boost ibias_amp amp_en amp_en_b
+   XMB ibias_amp ibias_amp vin vin sg13_hv_pmos w=2u l=2u ng=1 m=5
+   XMT boost ibias_amp vin vin sg13_hv_pmos w=4u l=2u ng=1 m=1
+   XM1 mirror vref_soft boost boost sg13_hv_pmos w=40u l=2u ng=1 m=1
+   XM2 drive fb boost boost sg13_hv_pmos w=40u l=2u ng=1 m=1
+   XMN1 mirror mirror vss vss sg13_hv_nmos w=4u l=8u ng=1 m=1
+   XMN2 drive mirror vss vss sg13_hv_nmos w=4u l=8u ng=1 m=1
+   XCZ drive zero cap_cmim w=21u l=21u m=1
+   XRZ zero gate vss rppd w=0.5u l=73u m=1 b=0
+   XMZ zero zbias gate vss sg13_hv_nmos w=8u l=2u ng=1 m=1
+   XMZD zbias zbias gate vss sg13_hv_nmos w=10u l=2u ng=1 m=1
+   XMZF zbias ibias_amp vin vin sg13_hv_pmos w=2u l=2u ng=1 m=1
+   XMRP zbias gate vin vin sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+   XMCF clamp_top ibias_amp vin vin sg13_hv_pmos w=2u l=2u ng=1 m=2
+   XMCR clamp_top clamp_top vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1
+   XMCLD clamp_gate clamp_gate clamp_top clamp_top sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+   XMCS clamp_gate clamp_top vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1
+   XMCL vss clamp_gate drive drive sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+   XMS1 vref amp_en vref_ramp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+   XRSS vref_ramp vref_soft vss rppd w=0.5u l=194.6u m=1 b=0
+   XCSS vref_soft vss cap_cmim w=58u l=58u m=1
+   XMS2 vref_soft amp_en_b fb vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+   XMS3 drive amp_en_b preset vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+   XCW1 drive vss cparasitic C=10f
+   XCW2 vref_soft vss cparasitic C=10f
+   XCW3 zero vss cparasitic C=10f
+   .ends
+   
+   .subckt gate_buffer vin vss vout gate drive zero preset boost ibias_buf amp_en amp_en_b full_drive full_drive_b
+   XMB ibias_buf ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=5
+   XMF gate ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=10
+   XMR limit_ref ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=5
+   XMLD limit_ref limit_ref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=15
+   XMD gate drive source vss sg13_hv_nmos w=60u l=0.45u ng=4 m=1
+   XMDS gate gate vin vin sg13_hv_pmos w=7u l=0.4u ng=1 m=1
+   XMPU gate amp_en vin vin sg13_hv_pmos w=10u l=0.4u ng=1 m=1
+   XML source limit_ref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=520
+   XMSW source full_drive vss vss sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+   XMPS preset ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=5
+   XMPR preset preset vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+   * references: PMOS diode at 2 uA, NMOS diode at 2 uA
+   XMBPE bias_p full_drive fast_on_p vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+   XMBP1 fast_on_p limit_ref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=3
+   XMBP2 bias_p bias_p vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=20
+   XMBNE bias_n full_drive_b fast_on_n vin sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+   XMBN1 fast_on_n ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=1
+   XMBN2 bias_n bias_n vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=20
+   * pass replica: the droop path idles lower at heavy load
+   XMRG bias_p gate vin vin sg13_hv_pmos w=1u l=5u ng=1 m=1
+   XRBP bias_p sense_p vss rppd w=0.5u l=486u m=1 b=0
+   XMRN replica_n gate vin vin sg13_hv_pmos w=1u l=100u ng=1 m=1
+   XMRND replica_n replica_n vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+   XMRNS bias_n replica_n vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+   XRBN bias_n sense_n vss rppd w=0.5u l=243u m=1 b=0
+   XCSP vout sense_p cap_cmim w=40u l=40u m=1
+   XCSN vout sense_n cap_cmim w=40u l=40u m=1
+   * droop: gate sink and integrator charge
+   XMGP gsink sense_p vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=10
+   XMGD gsink gsink vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+   XMGS gate gsink vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=12
+   * overshoot: gate pull-up and integrator discharge
+   XMUN gsrc sense_n vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=50
+   XMUD gsrc gsrc vin vin sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+   XMUS gate gsrc vin vin sg13_hv_pmos w=4u l=0.4u ng=1 m=16
+   XCW1 gate vss cparasitic C=30f
+   * adaptive tail of the amplifier's pair
+   XMAP boost sense_p vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=3
+   XMAN tail_n sense_n vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=6
+   XMAD tail_n tail_n vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+   XMAM boost tail_n vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+   * amplifier floor through soft-start
+   XMTS soft_tail ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=4
+   XMTSW boost full_drive soft_tail vin sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+   .ends
