@@ -124,10 +124,12 @@ results table of the README.
        rising-slope path and unwind are thresholded switches outside the
        small-signal loop, and they ring after steps and ramps.
      - high
-     - Open. Seven class-AB fast paths were simulated (design notes 1.17);
-       none met every row, so the first cut's gate buffer stays in this
-       release. The best, an adaptive tail on a single-tail pair with an
-       exponential gate sink, gave 134 to 171 mV but misses the 1 mA margin.
+     - Open. Seven class-AB fast paths were simulated (design notes 1.17),
+       and the first cut's gate buffer stays in this release. The last, an
+       adaptive tail on a single-tail pair with an exponential gate sink,
+       retuned (attempt h), met the load-step, margin, PSRR, accuracy and
+       wake-up limits at the three corners in exploration runs, but is not
+       drawn, laid out or signed off yet.
      - Rows undershoot, step_overshoot, release_overshoot, ramp_overshoot
        and ramp_dip (all pending), at every corner
    * - R3-2

@@ -149,10 +149,12 @@ Everything not met or not built is listed in signoff/pending, which CI
 prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short:
 
 - The class-AB fast path and the single-tail amplifier of the second round
-  are not in this release. Seven fast paths were simulated and none met
-  every row together (design notes 1.17), so the first cut's droop boost and
-  overshoot shunt stay, and with them the misses of undershoot, the step,
-  release and ramp peaks, and the limit cycles that the quiet bench finds.
+  are not in this release, so the first cut's droop boost and overshoot
+  shunt stay, and with them the misses of undershoot, the step, release and
+  ramp peaks, and the limit cycles that the quiet bench finds. The last of
+  the simulated candidates met those limits at the three corners in
+  exploration runs and is recorded, with its netlists, in the design notes
+  (1.17 h and section 6) for the next round.
 - The amplifier's mismatch misses the accuracy budget's project rows,
   although vout_accuracy holds.
 - PSRR at slow: the pass device sits at the knee of its output curve there
