@@ -401,6 +401,16 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    run stopped on "timestep too small" at 4 us with a 10 ns step limit. Both
    are pending (pgood_assert_edges, pgood_band_edges, wakeup_time_edges).
 
+4.9 Late switch to ON at slow (open)
+   SOFT now waits for power_good. At slow the synchronized power_good arrives
+   about 5.5 us after en, and the release of the soft-start bound at ON then
+   lifts the output to 1.2253 V against a final 1.2007 V, 0.6 mV outside the
+   2 % band, after it had settled, so wakeup_time reads 5.53 us (clean-clone
+   CI run of this release). In the first cut ON came at a fixed 3.6 us,
+   inside the settling. A softer release of the bound, or a bound that
+   releases after its minimum count while pgood waits for power_good, are the
+   candidates; neither was tried.
+
 5. Layout
 =========
 

@@ -160,7 +160,9 @@ results table of the README.
        large-area comparator with a switched tap for hysteresis, and a down
        shifter to vddl. The sequencer synchronizes it, SOFT waits for it,
        and pgood follows it in ON through a deglitch. The slow re-wake now
-       reads 0.41 %.
+       reads 0.41 %. Waiting for power_good moves the switch to ON later at
+       slow, where the release of the soft-start bound now lands after the
+       output has settled (wakeup_time 5.53 us, pending, design notes 4.9).
      - Rows function_typical, function_corners; project rows
        power_good_rise, power_good_fall, power_good_delay and the
        pgood_band rows of every macro bench
@@ -188,11 +190,12 @@ results table of the README.
      - regulation, stability, psrr and noise reach their operating point
        only through the transient fallback.
      - medium
-     - The small-signal benches load vout with a current that follows the
-       output below 0.1 V, as the macro benches do, so the false operating
-       point with the output below ground is gone. Its slope is zero at
-       1.2 V, so the small-signal result is the current source's.
-     - Signoff notes of the stability, psrr and noise runs
+     - Open. The small-signal benches load vout with a current that follows
+       the output below 0.1 V, as the macro benches do, which removed a false
+       operating point with the output below ground (design notes 3.12). The
+       clean-clone CI run still notes the transient fallback for regulation,
+       stability, load_step, psrr, noise and quiet.
+     - Signoff notes of those benches; pending row operating_point
    * - R3-9
      - PSRR 35 dB at slow and 20 mA.
      - high
