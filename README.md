@@ -34,41 +34,84 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The table below gives each row of the specification and of the project's
-own review with its figure at the three corners. Every figure is from the
-schematic (no block is drawn yet), from `signoff run signoff/ldo.toml` as
-`.ci/run` ran it on a clean clone of the first cut. Corners are typical (tt,
-1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C).
+own review with its worst figure at the three corners. Every figure is from
+the schematic, from `signoff run signoff/ldo.toml` as `.ci/run` ran it on a
+clean clone of this release (commit ff187e1). Corners are typical (tt,
+1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). Rows with
+mismatch samples give the worst sample, or the 3-sigma bound where the row
+is statistical; the figure of function_corners at slow is 0 because that
+run judges no instant (pending row function_coverage). The rows of the
+model, the sequencer's bench and its flow have nothing to measure yet.
 
-| Row                          | Limit         | Typical  | Slow     | Fast     | Status  |
-|------------------------------|---------------|----------|----------|----------|---------|
-| vout_accuracy (10 mismatch samples) | at most 3 %  | 2.30 %   | 2.52 %   | 2.51 %   | met     |
-| vout_accuracy_range (1.6/2.0 V, -20/105 C) | at most 3 % | 0.79 % | 0.85 % | 1.05 % | met |
-| function_typical             | at most 3 %   | 1.62 %   |          |          | met     |
-| function_corners             | at most 3 %   | 1.62 %   | 3.32 %   | 2.01 %   | pending |
-| phase_margin, 0.1 mA         | at least 45 deg | 50.7 deg | 59.8 deg | 104.6 deg | met  |
-| phase_margin, 20 mA          | at least 45 deg | 70.9 deg | 95.9 deg | 67.1 deg  | met  |
-| bias_startup                 | at most 1 us  | 0.21 us  | 0.27 us  | 0.18 us  | met     |
-| undershoot, 1 to 20 mA (worse of two steps) | at most 150 mV | 150.1 mV | 200.2 mV | 185.4 mV | pending |
-| wakeup_time, 5 mA            | at most 5 us  | 4.02 us  | 4.03 us  | 3.35 us  | met     |
-| wakeup_overshoot, 5 mA       | at most 1.32 V | 1.205 V | 1.201 V  | 1.434 V  | pending |
-| psrr, 10 kHz, 20 mA          | at least 40 dB | 45.3 dB | 35.0 dB  | 50.4 dB  | pending |
-| quiescent_current, 0.1 mA    | at most 400 uA | 142.7 uA |         |          | met     |
-| quiescent_current, 20 mA     | at most 400 uA | 258.2 uA |         |          | met     |
-| powerdown_current            | at most 2 uA  |          |          | 1.17 uA  | met     |
-| output_noise (stretch)       | at most 80 uV | 273 uV   | 187 uV   | 313 uV   | missed, gates nothing |
-| wakeup_time_load_ends, 0.1 / 20 mA | at most 5 us | 3.67 / 4.07 us | 4.02 / 4.57 us | 3.52 / 4.09 us | met |
-| wakeup_overshoot_load_ends, 0.1 / 20 mA | at most 1.32 V | 1.209 / 1.256 V | 1.208 / 1.261 V | 1.234 / 1.262 V | met |
-| rewake_time                  | at most 5 us  | 3.53 us  | 4.11 us  | 3.97 us  | met     |
-| rewake_overshoot             | at most 1.32 V | 1.210 V | 1.202 V  | 1.229 V  | met     |
-| boost_trip                   | at most 20 ns | 9.4 ns   | 13.3 ns  | 10.3 ns  | met     |
-| step_overshoot               | at most 1.32 V | 1.411 V | 1.204 V  | 1.520 V  | pending |
-| release_recovery             | at most 2 us  | 0.34 us  | 0.37 us  | 0.53 us  | met     |
-| release_dip                  | at least 1.164 V | 1.201 V | 1.185 V | 1.168 V | met    |
-| release_overshoot            | at most 1.32 V | 1.3197 V | 1.407 V  | 1.346 V  | pending |
-| ramp_overshoot               | at most 1.32 V | 1.381 V | 1.344 V  | 1.498 V  | pending |
-| ramp_dip                     | at least 1.05 V | 1.082 V | 1.027 V | 1.036 V  | pending |
-| vddl_absent_output           | at most 0.1 V | 6.4 mV   | 6.7 mV   | 1.8 mV   | met     |
-| vddl_absent_current          | at most 2 uA  | 1.3 nA   | 0.9 nA   | 93 nA    | met     |
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| vout_accuracy | at most 3 % | 2.032 | 1.656 | 2.262 | met |
+| vout_accuracy_range | at most 3 % | 0.793 | 0.8502 | 1.048 | met |
+| function_typical | at most 3 % | 1.143 |  |  | met |
+| function_corners | at most 3 % | 1.143 | 0 | 1.988 | met |
+| phase_margin | at least 45 deg | 50.94 | 60.25 | 67.56 | met |
+| bias_startup | at most 1 us | 0.2168 | 0.267 | 0.1819 | met |
+| undershoot | at most 150 mV | 150 | 199.4 | 185.3 | pending |
+| wakeup_time | at most 5 us | 4.158 | 5.527 | 3.335 | pending |
+| wakeup_overshoot | at most 1.32 V | 1.226 | 1.225 | 1.442 | pending |
+| psrr | at least 40 dB | 45.25 | 34.96 | 50.41 | pending |
+| quiescent_current | at most 400 uA | 266.9 |  |  | met |
+| powerdown_current | at most 2 uA |  |  | 1.528 | met |
+| output_noise | at most 80 uV | 272.9 | 187.3 | 312.9 | missed, gates nothing |
+| wakeup_time_load_ends | at most 5 us |  |  |  | pending (a run gave no value) |
+| wakeup_overshoot_load_ends | at most 1.32 V |  |  |  | pending (a run gave no value) |
+| rewake_time | at most 5 us | 3.427 | 3.932 | 3.98 | met |
+| rewake_overshoot | at most 1.32 V | 1.211 | 1.205 | 1.243 | met |
+| phase_margin_mid_load | at least 45 deg | 59.28 | 65.05 | 62.25 | met |
+| step_overshoot | at most 1.32 V | 1.411 | 1.204 | 1.518 | pending |
+| release_recovery | at most 2 us | 0.3383 | 0.3723 | 0.5407 | met |
+| boost_trip | at most 20 ns | 9.389 | 13.26 | 10.29 | met |
+| release_dip | at least 1.164 V | 1.201 | 1.185 | 1.168 | met |
+| release_overshoot | at most 1.32 V | 1.32 | 1.407 | 1.346 | pending |
+| ramp_overshoot | at most 1.32 V | 1.383 | 1.208 | 1.496 | pending |
+| ramp_dip | at least 1.05 V | 1.084 | 1.028 | 1.037 | pending |
+| ramp_overshoot_step | at most 1.32 V | 1.273 | 1.247 | 1.429 | pending |
+| ramp_dip_step | at least 1.05 V | 1.145 | 1.147 | 1.102 | met |
+| function_step_error | at most 3 % | 0.2193 | 0.9321 | 1.311 | met |
+| ramp_overshoot_release | at most 1.32 V | 1.277 | 1.344 | 1.275 | pending |
+| ramp_dip_release | at least 1.05 V | 1.195 | 1.14 | 1.187 | met |
+| function_release_error | at most 3 % | 2.852 | 2.527 | 3.218 | pending |
+| rewake_error | at most 3 % | 0.9165 | 0.4135 | 1.839 | met |
+| pgood_band_wakeup | at most 1.6 us | 0 | 0 | 0 | met |
+| pgood_band_reference | at most 1.6 us | 0 | 0 | 0 | met |
+| pgood_band_function | at most 1.6 us | 0.072 | 0.613 | 0.28 | met |
+| pgood_band_step | at most 1.6 us | 0.019 | 0.012 | 0.075 | met |
+| pgood_band_release | at most 1.6 us | 0.862 | 0.384 | 0.076 | met |
+| pgood_band_rewake | at most 1.6 us | 0 | 0 | 0 | met |
+| pgood_band_edges | at most 1.6 us | 0 |  |  | met |
+| pgood_assert_wakeup | at most 6 us | 5.801 | 6.202 | 5.101 | pending |
+| pgood_assert_edges | at most 6 us | 6.8 |  |  | pending |
+| wakeup_time_edges | at most 5 us | 4.149 |  |  | met |
+| wakeup_time_reference | at most 5 us | 4.674 | 5.539 | 3.93 | pending |
+| wakeup_overshoot_reference | at most 1.32 V | 1.227 | 1.227 | 1.449 | pending |
+| vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001588 | met |
+| vddl_absent_current | at most 2 uA | 0.001338 | 0.0009715 | 0.09328 | met |
+| accuracy_budget_low | at least 1.172 V | 1.166 | 1.163 | 1.174 | pending |
+| accuracy_budget_high | at most 1.228 V | 1.245 | 1.24 | 1.245 | pending |
+| quiet_output | at most 5 mV | 44.68 | 0.854 | 40.63 | pending |
+| quiet_idle_light | at most 250 uA | 357.7 | 215.1 | 528.7 | pending |
+| quiet_idle_heavy | at most 400 uA | 466.8 | 268.9 | 611.9 | pending |
+| power_good_rise | at most 1.172 V | 1.17 |  |  | met |
+| power_good_fall | at least 1.164 V | 1.166 |  |  | met |
+| power_good_delay | at most 1300 ns | 1005 | 1285 | 680.4 | met |
+| power_good_current | at most 5 uA | 4.113 |  |  | met |
+| power_good_off_current | at most 0.05 uA |  |  | 0.0003101 | met |
+| power_good_off_level | at most 0.1 V | 6.277e-08 | 1.247e-08 | 7.287e-07 | met |
+
+The drawn core alone is judged in signoff/core.toml: DRC and LVS pass, the
+planted layout fault divider_fb_via fails LVS, and core_accuracy reads
+0.655 %, 0.841 % and 1.254 % (typical, slow, fast), which signoff marks as
+schematic while the other blocks have no layout (a pending tool row).
+
+The clean-clone run took 39 min 13 s on 8 cores that were shared with other
+simulations (load average 8 to 11), and its longest run, function at fast,
+took 13 min 15 s. Neither was timed on an idle machine, so the 30-minute and
+8-minute targets are not shown (pending row ci_time).
 
 The planted fault bias_no_startup (the bias cell's start-up device tied off)
 makes bias_startup fail in the same run, so the row catches it. The rows
