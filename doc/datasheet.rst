@@ -158,42 +158,58 @@ of 1 to 50 kOhm, and the wake-up bench runs at both ends.
 ==============
 
 The figures below are from `signoff run signoff/ldo.toml` as `.ci/run` ran
-it on a clean clone of the first cut, on the schematic with junction areas
+it on a clean clone of this release, on the schematic with junction areas
 and estimated wire loads, at the three corners of the specification: typical
-(tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). No
-block is drawn yet, so no figure is from an extracted layout. The undershoot
-is the worse of two 1 to 20 mA steps. At typical the first gives 135.1 mV
-and the second, which comes 3 us after a release while the output is still
-at 1.210 V, gives 150.1 mV.
+(tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). The
+regulation core is drawn, but these runs simulate its schematic. The
+undershoot is the worse of two 1 to 20 mA steps, the second of which comes
+3 us after a release. The loop gain at 10 kHz is printed by the stability
+bench beside the margin.
 
 ==================================  =========  ========  ========  =========
 Parameter                           Limit      Typical   Slow      Fast
 ==================================  =========  ========  ========  =========
-Output error, 10 mismatch draws     <= 3 %     2.30 %    2.52 %    2.51 %
+Output error, 10 mismatch draws     <= 3 %     2.03 %    1.66 %    2.26 %
 Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.79 %    0.85 %    1.05 %
-Phase margin, 0.1 mA                >= 45 deg  50.7 deg  59.8 deg  104.6 deg
-Crossover, 0.1 mA                              0.61 MHz  0.77 MHz  0.07 MHz
-Phase margin, 20 mA                 >= 45 deg  70.9 deg  95.9 deg  67.1 deg
-Crossover, 20 mA                               1.89 MHz  0.97 MHz  2.75 MHz
-Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  150.1 mV  200.2 mV  185.4 mV
-Peak after the step up              <= 1.32 V  1.411 V   1.204 V   1.520 V
-Peak after a release                <= 1.32 V  1.3197 V  1.407 V   1.346 V
+Phase margin, 0.1 mA                >= 45 deg  50.9 deg  60.3 deg  104.9 deg
+Crossover, 0.1 mA                              0.62 MHz  0.78 MHz  0.07 MHz
+Phase margin, 1 and 5 mA            >= 45 deg  59.3 deg  65.1 deg  62.2 deg
+Phase margin, 20 mA                 >= 45 deg  71.3 deg  96.2 deg  67.6 deg
+Crossover, 20 mA                               1.88 MHz  0.96 MHz  2.74 MHz
+Loop gain at 10 kHz, 20 mA                     49.7 dB   35.0 dB   50.6 dB
+Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  150.0 mV  199.4 mV  185.3 mV
+Peak after the step up              <= 1.32 V  1.411 V   1.204 V   1.518 V
+Peak after a release                <= 1.32 V  1.320 V   1.407 V   1.346 V
 PSRR, 10 kHz, 20 mA                 >= 40 dB   45.3 dB   35.0 dB   50.4 dB
-Wake-up to 2 %, 5 mA                <= 5 us    4.02 us   4.03 us   3.35 us
-Wake-up peak, 5 mA                  <= 1.32 V  1.205 V   1.201 V   1.434 V
-Bias start-up                       <= 1 us    0.21 us   0.27 us   0.18 us
-Quiescent current, 0.1 mA           <= 400 uA  142.7 uA
-Quiescent current, 20 mA            <= 400 uA  258.2 uA
-Powered-down current                <= 2 uA                        1.17 uA
+Wake-up to 2 %, 5 mA                <= 5 us    4.16 us   5.53 us   3.34 us
+Wake-up peak, 5 mA                  <= 1.32 V  1.226 V   1.225 V   1.442 V
+Bias start-up                       <= 1 us    0.22 us   0.27 us   0.18 us
+Quiescent current, 0.1 mA           <= 400 uA  151.9 uA
+Quiescent current, 20 mA            <= 400 uA  266.9 uA
+Powered-down current                <= 2 uA                        1.53 uA
 Output noise, 10 Hz to 100 kHz      <= 80 uV   273 uV    187 uV    313 uV
 ==================================  =========  ========  ========  =========
 
 The whole circuit, with the sequencer on the kit's standard-cell transistors,
-wakes, follows 0.1, 5, 20 and 0.1 mA, sleeps and wakes again from a
-half-charged domain. Its worst output error while pgood is high, leaving out
-each load ramp and the 2 us after it, is 1.62 % at typical, 3.32 % at slow
-and 2.01 % at fast. The slow figure is a re-wake, where pgood rises with the
-output at 1.160 V.
+runs as four scenarios: a wake at 0.1 mA and a ramp to 5 mA (function), a
+wake at 5 mA and a ramp to 20 mA (function_step), a wake at 20 mA, a ramp to
+0.1 mA and sleep (function_release), and a re-wake of a half-charged domain
+(rewake). The worst output error while pgood is high, leaving out 0.5 us
+after each ramp, is given below. At slow the function run judges no instant,
+because pgood falls in the ramp's dip and the run ends before it rises again.
+
+=================  ========  ========  ========
+Run                Typical   Slow      Fast
+=================  ========  ========  ========
+function           1.14 %    none      1.99 %
+function_step      0.22 %    0.93 %    1.31 %
+function_release   2.85 %    2.53 %    3.22 %
+rewake             0.92 %    0.41 %    1.84 %
+=================  ========  ========  ========
+
+The curves below are from the first cut's clean-clone run at typical, whose
+function scenario was one run of 23.5 us. They have not been redrawn from
+the runs of this release.
 
 .. image:: img/function.png
 
