@@ -160,7 +160,8 @@ the last sign-off (it needs matplotlib, in requirements.txt).
 `bash .ci/run` is what CI runs: it installs the packages it needs, builds
 everything from source, runs `make test`, then `signoff run` on every
 configuration, and prints signoff/pending. The clean-clone run of this
-release took 39 minutes on 8 shared cores (see Results). While designing, one bench at one corner runs as
+release took 39 minutes on 8 shared cores (see Results). While designing,
+one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
 ## Tools
