@@ -108,10 +108,11 @@ planted layout fault divider_fb_via fails LVS, and core_accuracy reads
 0.655 %, 0.841 % and 1.254 % (typical, slow, fast), which signoff marks as
 schematic while the other blocks have no layout (a pending tool row).
 
-The clean-clone run took 39 min 13 s on 8 cores that were shared with other
-simulations (load average 8 to 11), and its longest run, function at fast,
-took 13 min 15 s. Neither was timed on an idle machine, so the 30-minute and
-8-minute targets are not shown (pending row ci_time).
+A second clean-clone run of the final commit, on an otherwise idle 8-core
+machine, ended SIGNOFF OPEN for both configurations in 31 min 11 s. Its
+longest run, rewake at fast, took 8 min 44 s, and function at fast 8 min
+26 s, so the 30-minute and 8-minute targets are missed by a little (pending
+row ci_time).
 
 The planted fault bias_no_startup (the bias cell's start-up device tied off)
 makes bias_startup fail in the same run, so the row catches it. The rows
@@ -160,7 +161,7 @@ the last sign-off (it needs matplotlib, in requirements.txt).
 `bash .ci/run` is what CI runs: it installs the packages it needs, builds
 everything from source, runs `make test`, then `signoff run` on every
 configuration, and prints signoff/pending. The clean-clone run of this
-release took 39 minutes on 8 shared cores (see Results). While designing,
+release took 31 minutes on an idle 8-core machine (see Results). While designing,
 one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
