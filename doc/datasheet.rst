@@ -133,8 +133,10 @@ thresholds are set by the divider's resistor ratio, and a switched tap gives
 the hysteresis. In ON, pgood falls on the first clock edge after the
 synchronized power_good falls, and rises after four consecutive in-band
 samples, because the 2 mV hysteresis lets a settling output cross the
-threshold several times. The table below gives the detector's figures from
-its own bench (power_good) at typical.
+threshold several times. The table below gives the detector's figures at
+typical on the schematic, from its own bench (power_good) in the clean-clone
+CI run of this release, except the mismatch spread, which is from a 20-sample
+run of the same bench made while the detector was designed.
 
 =====================================  ============================
 Figure                                 Value

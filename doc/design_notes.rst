@@ -159,8 +159,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    calculation, not a simulation.
 
 1.17 Second fast path and single-tail amplifier not landed (open)
-   Seven topologies were tried for the class-AB fast path, each in copies of
-   the load_step and stability benches at typical with candidate netlists in
+   Seven topologies were tried for the class-AB fast path, each on the
+   schematic in copies of the load_step and stability benches at typical with candidate netlists in
    place of the error amplifier and gate buffer (run folders under
    /tmp/core, not kept). None met every row together, so the first cut's
    gate buffer and amplifier stay in this release, and rows undershoot,
@@ -233,7 +233,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
       in section 6.
 
 1.18 Pass device at the edge of saturation at slow (open)
-   In the load_step bench at slow (ss, 1.6 V, -20 C) the pass gate sits at
+   In a signoff sim run of the load_step bench at slow (ss, 1.6 V, -20 C, on
+   the schematic, run folder build/signoff/ls_slow_old) the pass gate sits at
    0.385 V at 20 mA, 1.205 V below vin, with 0.40 V across the device. A
    copy of one unit in a DC sweep at that gate voltage (same models and
    temperature) gives 20.0 mA at 0.40 V, 21.9 mA at 1.0 V and 15.9 mA at
