@@ -61,7 +61,7 @@ kit_rules: build/layout/core.gds
 
 # committed picture of the core, remade by hand after a layout change
 doc/img/core_layout.png: build/layout/core.gds layout/render.py
-	$(PYTHON) layout/render.py $< $@ 1600 300
+	$(PYTHON) layout/render.py $< $@ 1200 1100
 
 # the drawn core has its own wiring, so the leaves' estimated wire loads
 # (cparasitic) are left out of the schematic it is compared with

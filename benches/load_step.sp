@@ -10,13 +10,19 @@
 vsupply vin_source 0 {vdd}
 vlink   pass vout 0
 
-* 1 -> 20 -> 1 mA, then 20 -> 5 and 20 -> 10 mA releases, every edge 100 ns
-iload vout 0 pwl(0 1m 3u 1m 3.1u 20m 8u 20m 8.1u 1m 11u 1m 11.1u 20m
-+                14u 20m 14.1u 5m 17u 5m 17.1u 20m 20u 20m 20.1u 10m)
+* 1 -> 20 -> 1 mA, then 20 -> 5 and 20 -> 10 mA releases, every edge 100 ns,
+* set in mA on load_set
+vload_set load_set 0 pwl(0 1 3u 1 3.1u 20 8u 20 8.1u 1 11u 1 11.1u 20
++                        14u 20 14.1u 5 17u 5 17.1u 20 20u 20 20.1u 10)
+
+* The load follows the output below 0.1 V, as the domain does. An ideal
+* current source also admits an operating point with the pass device off and
+* the output driven far below ground.
+bload vout 0 i = v(load_set) * 1m * 0.5 * (1 + tanh((v(vout) - 0.05) / 0.015))
 
 .control
 set num_threads=1
-save v(vout) i(vlink) v(vin) v(xdut.xcore.xbuffer.boost)
+save v(vout) i(vlink)
 tran 0.5n 23u 0 1n
 wrdata load_step.txt v(vout) i(vlink)
 
@@ -31,16 +37,7 @@ let undershoot_2 = 1000 * (vout_before_2 - vout_low_2)
 let undershoot_mv = max(undershoot_1, undershoot_2)
 echo "undershoot_mv = $&undershoot_mv"
 
-* boost detector trip: its output node falls 0.5 V below its idle level
-let boost_drop = v(vin) - v(xdut.xcore.xbuffer.boost)
-meas tran boost_idle avg boost_drop from=2.5u to=3u
-let boost_level = boost_idle + 0.5
-meas tran boost_time when boost_drop=$&boost_level cross=1 from=3u to=3.2u
-let boost_trip_ns = (boost_time - 3u) * 1e9
-echo "boost_trip_ns = $&boost_trip_ns"
-
-* highest output after each step up: the boost must not overdrive the pass
-* device into an overshoot
+* highest output after each step up
 meas tran step_peak_1 max v(vout) from=3u to=8u
 meas tran step_peak_2 max v(vout) from=11u to=14u
 meas tran step_peak_3 max v(vout) from=17u to=20u
@@ -80,8 +77,7 @@ while release_index < 2
 end
 echo "recovery_settle_us = $&recovery_settle_us"
 
-* lowest output after the releases: a boost that fired on the way down from
-* an overshoot would pull the output below its band
+* lowest output after the releases
 meas tran release_low_1 min v(vout) from=8u to=11u
 meas tran release_low_2 min v(vout) from=14u to=17u
 meas tran release_low_3 min v(vout) from=20u to=23u

@@ -11,7 +11,9 @@
 vsupply vin_source 0 {vdd}
 vlink   pass vout 0
 vmeter  vout load 0
-iload   load 0 dc {iload}
+* the load follows the output below 0.1 V, as the domain does, which
+* removes an operating point with the output driven below ground
+bload   load 0 i = {iload} * 0.5 * (1 + tanh((v(load) - 0.05) / 0.015))
 
 * A converged operating point of an unstable loop can sit still for
 * microseconds, so a 2 pC kick (about 5 mV on the domain) at 50 ns starts

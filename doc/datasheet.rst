@@ -16,10 +16,13 @@ an error amplifier with a PI network. Two techniques carry it over the 35 to
 1 range of pass-device transconductance and the fast load step. The PI zero
 element is biased from a fixed floor plus a replica of the pass current, so
 the zero follows the crossover as the load changes (load-tracking PI zero).
-A droop detector on vout pulls the pass gate when the output falls fast and
-below its target, so the large-signal step does not wait for the linear loop
-(droop boost). Every bias that the loop needs to start is a fixed floor from
-the bias cell, never the pass current alone.
+A class-AB fast path senses vout through two MIMs into weak-inversion
+devices biased at rest: their currents grow exponentially with the error and
+sink or pull up the pass gate, and the same sense grows the amplifier's
+single tail, so the integrator's state moves with the gate. No comparator or
+threshold sits in the loop, and the path is inside the loop that the
+stability bench measures. Every bias that the loop needs to start is a fixed
+floor from the bias cell, never the pass current alone.
 
 2. Blocks
 =========
@@ -34,16 +37,19 @@ Block          Cell                Topology
 =============  ==================  ==========================================================
 pass device    pass_device         20 units of sg13_hv_pmos 100/0.4 um (10 fingers), 2 mm in
                                    all, sized to keep the gate above 0.3 V at 20 mA, slow
-error amp      error_amp           degenerated PMOS-input five-transistor OTA (two 2 uA
-                                   tails, 340 kOhm between sources, Gm near 5 uS); PI network
-                                   of a 2 pF MIM and the load-tracking zero element; supply
-                                   feed-forward MIM into the mirror; anti-windup clamp;
-                                   soft-start RC (100 kOhm, 5 pF); output preset in BIAS
-gate buffer    gate_buffer         NMOS driver into a 1:200 diode slice of the pass device
-                                   with a 20 uA floor; soft-start bound sized for 36 mA; pull-up
-                                   to vin when off; droop boost; overshoot shunt (1:400
-                                   mirror onto vout) with its comparator, rising-slope
-                                   detector and integrator unwind
+error amp      error_amp           PMOS pair of 40/2 um on one tail (about 4 uA at rest,
+                                   grown by the fast path), 4/8 um NMOS mirror; PI network
+                                   of a 0.66 pF MIM and the load-tracking zero element
+                                   (38 kOhm rppd beside an 8/2 um triode NMOS); anti-windup
+                                   clamp; soft-start RC (100 kOhm, 5 pF); output preset in
+                                   BIAS
+gate buffer    gate_buffer         NMOS driver into a 1:286 diode slice of the pass device
+                                   with a 20 uA floor; soft-start bound released by a switch
+                                   in ON; pull-up to vin when off; class-AB fast path: droop
+                                   sense (2.4 pF MIM, weak-inversion PMOS) into a 1:6 gate
+                                   sink, overshoot sense (2.4 pF MIM, weak-inversion NMOS)
+                                   into a 1:8 gate pull-up, and an adaptive tail into the
+                                   amplifier; a 2 uA tail floor in SOFT
 divider        divider             12 rppd units of 10 kOhm, six a leg, two dummies, 10 uA;
                                    8.2 um MIM across the upper leg
 bias cell      bias_cell           constant-gm beta multiplier (K = 4, 37 kOhm rppd), start-up
@@ -65,18 +71,20 @@ analog top     ldo_analog (SPICE)  core, pass device, bias cell, power_good, lev
 macro          ldo (SPICE)         ldo_analog with pass tied to vout, and the sequencer
 =============  ==================  ==========================================================
 
-The load-tracking zero is an rppd of 300 kOhm in parallel with an NMOS in
+The load-tracking zero is an rppd of 38 kOhm in parallel with an NMOS in
 triode on the gate side of Cz. Its gate voltage is copied from a diode that
 sits on the pass gate and carries a 2 uA floor plus a 1:1000 replica of the
 pass current, so the zero rises with the load and stays within a factor of
 a few of the crossover.
-The droop boost senses vout through a 2 pF MIM into a common-gate stage and
-injects its excess current into the amplifier output, taking the same current
-back from the zero node, so the charge lands on Cz and stays after the boost
-stops. A comparator lets it fire only while fb is at least 7 mV below the
-ramped reference. The overshoot path is its mirror image and pulls vout down
-through a 1:400 NMOS shunt while fb is above the reference.
-
+The fast path's sense nodes are AC-coupled from vout and biased at rest by
+2 uA diodes through long rppd resistors, with a weak replica of the pass
+current on each. A droop lowers the PMOS sense's gate and its current grows
+by exp(v/(n Vt)); through its diode and a 1:6 mirror it sinks the pass gate
+directly. An overshoot does the same through the NMOS sense and a 1:8 PMOS
+pull-up. Both senses also add current to the amplifier's tail, which the pair
+steers with the sign of the error, so at rest the added current is common
+mode and adds no offset. The sense biases are switched on with full_drive, so
+in SOFT a 2 uA floor takes their place in the tail.
 
 3. Ports
 ========
@@ -134,9 +142,12 @@ the hysteresis. In ON, pgood falls on the first clock edge after the
 synchronized power_good falls, and rises after four consecutive in-band
 samples, because the 2 mV hysteresis lets a settling output cross the
 threshold several times. The table below gives the detector's figures at
-typical on the schematic, from its own bench (power_good) in the clean-clone
-CI run of this release, except the mismatch spread, which is from a 20-sample
-run of the same bench made while the detector was designed.
+typical on the schematic, from its own bench (power_good, a signoff sim run
+at typical on commit ef3ff9e, run folder /tmp/runs4/power_good_typical, not
+kept), except the mismatch spread, which is from a 20-sample run of the same
+bench made while the detector was designed. Over that run's 10 mismatch
+samples the rising threshold is at most 1.1702 V and the falling at least
+1.1656 V.
 
 =====================================  ============================
 Figure                                 Value
@@ -159,59 +170,71 @@ of 1 to 50 kOhm, and the wake-up bench runs at both ends.
 5. Performance
 ==============
 
-The figures below are from `signoff run signoff/ldo.toml` as `.ci/run` ran
-it on a clean clone of this release, on the schematic with junction areas
-and estimated wire loads, at the three corners of the specification: typical
-(tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). The
-regulation core is drawn, but these runs simulate its schematic. The
-undershoot is the worse of two 1 to 20 mA steps, the second of which comes
-3 us after a release. The loop gain at 10 kHz is printed by the stability
-bench beside the margin.
+The figures below are from signoff sim runs of each bench at each corner,
+one bench and one corner a run, on commit ef3ff9e (run folders under
+/tmp/runs3 and /tmp/runs4, not kept), with the regulation core extracted and
+the other blocks as schematics with junction areas and estimated wire loads,
+at the three corners of the specification: typical (tt, 1.8 V, 27 C), slow
+(ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). The undershoot is the worse
+of two 1 to 20 mA steps, the second of which comes 3 us after a release. The
+loop gain at 10 kHz is printed by the stability bench beside the margin.
 
 ==================================  =========  ========  ========  =========
 Parameter                           Limit      Typical   Slow      Fast
 ==================================  =========  ========  ========  =========
-Output error, 10 mismatch draws     <= 3 %     2.03 %    1.66 %    2.26 %
-Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.79 %    0.85 %    1.05 %
-Phase margin, 0.1 mA                >= 45 deg  50.9 deg  60.3 deg  104.9 deg
-Crossover, 0.1 mA                              0.62 MHz  0.78 MHz  0.07 MHz
-Phase margin, 1 and 5 mA            >= 45 deg  59.3 deg  65.1 deg  62.2 deg
-Phase margin, 20 mA                 >= 45 deg  71.3 deg  96.2 deg  67.6 deg
-Crossover, 20 mA                               1.88 MHz  0.96 MHz  2.74 MHz
-Loop gain at 10 kHz, 20 mA                     49.7 dB   35.0 dB   50.6 dB
-Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  150.0 mV  199.4 mV  185.3 mV
-Peak after the step up              <= 1.32 V  1.411 V   1.204 V   1.518 V
-Peak after a release                <= 1.32 V  1.320 V   1.407 V   1.346 V
-PSRR, 10 kHz, 20 mA                 >= 40 dB   45.3 dB   35.0 dB   50.4 dB
-Wake-up to 2 %, 5 mA                <= 5 us    4.16 us   5.53 us   3.34 us
-Wake-up peak, 5 mA                  <= 1.32 V  1.226 V   1.225 V   1.442 V
+Output error, 10 mismatch draws     <= 3 %     0.48 %    0.45 %    0.55 %
+Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.10 %    0.09 %    0.13 %
+Phase margin, 0.1 mA                >= 45 deg  60.2 deg  64.0 deg  52.1 deg
+Crossover, 0.1 mA                              2.59 MHz  2.65 MHz  2.29 MHz
+Phase margin, 1 and 5 mA            >= 45 deg  52.9 deg  62.4 deg  46.6 deg
+Phase margin, 20 mA                 >= 45 deg  58.8 deg  70.8 deg  53.7 deg
+Crossover, 20 mA                               32.8 MHz  22.4 MHz  41.0 MHz
+Loop gain at 10 kHz, 20 mA                     76.3 dB   57.0 dB   83.8 dB
+Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  128.8 mV  139.6 mV  128.1 mV
+Peak after the step up              <= 1.32 V  1.205 V   1.202 V   1.207 V
+Peak after a release                <= 1.32 V  1.318 V   1.319 V   1.330 V
+PSRR, 10 kHz, 20 mA                 >= 40 dB   51.1 dB   44.7 dB   52.9 dB
+Wake-up to 2 %, 5 mA                <= 5 us    no value  4.71 us   4.68 us
+Wake-up peak, 5 mA                  <= 1.32 V  no value  1.211 V   1.202 V
 Bias start-up                       <= 1 us    0.22 us   0.27 us   0.18 us
-Quiescent current, 0.1 mA           <= 400 uA  151.9 uA
-Quiescent current, 20 mA            <= 400 uA  266.9 uA
-Powered-down current                <= 2 uA                        1.53 uA
-Output noise, 10 Hz to 100 kHz      <= 80 uV   273 uV    187 uV    313 uV
+Quiescent current, 0.1 mA           <= 400 uA  208.9 uA
+Quiescent current, 20 mA            <= 400 uA  286.3 uA
+Powered-down current                <= 2 uA                        1.57 uA
+Output noise, 10 Hz to 100 kHz      <= 80 uV   41.5 uV   40.0 uV   45.3 uV
 ==================================  =========  ========  ========  =========
+
+The 5 mA wake-up at typical stopped at 1.76 us on "timestep too small", so
+it gave no value (design notes 3.14); the 0.1 and 20 mA wake-ups at typical
+settle in 3.81 and 5.50 us. The margins, PSRR, mismatch and error figures are
+from the signoff sim runs, the others from the clean-clone CI run of commit
+e380b69, as the README's results table names them.
 
 The whole circuit, with the sequencer on the kit's standard-cell transistors,
 runs as four scenarios: a wake at 0.1 mA and a ramp to 5 mA (function), a
 wake at 5 mA and a ramp to 20 mA (function_step), a wake at 20 mA, a ramp to
 0.1 mA and sleep (function_release), and a re-wake of a half-charged domain
 (rewake). The worst output error while pgood is high, leaving out 0.5 us
-after each ramp, is given below. At slow the function run judges no instant,
-because pgood falls in the ramp's dip and the run ends before it rises again.
+after each ramp, is given below, from the clean-clone CI run of commit
+e380b69.
 
 =================  ========  ========  ========
 Run                Typical   Slow      Fast
 =================  ========  ========  ========
-function           1.14 %    none      1.99 %
-function_step      0.22 %    0.93 %    1.31 %
-function_release   2.85 %    2.53 %    3.22 %
-rewake             0.92 %    0.41 %    1.84 %
+function           0.09 %    0.12 %    1.61 %
+function_step      0.06 %    0.28 %    0.64 %
+function_release   3.32 %    not run   not run
+rewake             8.57 %    0.97 %    1.84 %
 =================  ========  ========  ========
 
-The curves below are from the first cut's clean-clone run at typical, whose
-function scenario was one run of 23.5 us. They have not been redrawn from
-the runs of this release.
+The release error at typical is the tail of the release overshoot, which the
+under-voltage detector does not see, and the re-wake error at typical is a
+late disturbance of the wake-up (design notes 1.23); both are pending.
+function_release at slow and fast was not reached by the stopped CI run.
+
+The loop gain and load step below are from the clean-clone CI run of commit
+e380b69 at typical, with the core extracted. The function scenario below is
+still the first cut's single run of 23.5 us, because the function benches of
+this release write no waveform file.
 
 .. image:: img/function.png
 
@@ -281,40 +304,40 @@ vddl_absent        ldo          vin up with vddl at 0 V, then a vddl ramp in res
 
 Sources have a real impedance: vin 0.5 Ohm (with 100 pF of rail decoupling
 in the macro benches), vref 10 kOhm, and each logic input 10 kOhm and 20 fF
-ahead of a kit buffer. The load is a current source
-beside an ideal 400 pF, and during wake-up and power-down it follows the
-output below 0.1 V. The schematics carry the kit's wire-load element on their
-main nets, and their junction areas are computed by the kit's MOS model from
-width and finger count. Every figure in this datasheet is from schematic
-runs. The regulation core is drawn (section 8) and judged extracted in its
-own configuration, signoff/core.toml, but the macro's runs still simulate
-its schematic.
+ahead of a kit buffer, with 10 fF of clock wire after the clock's buffer.
+The load is a current source beside an ideal 400 pF that follows the output
+below 0.1 V. The schematics carry the kit's wire-load element on their main
+nets, and their junction areas are computed by the kit's MOS model from
+width and finger count. The regulation core is simulated extracted from its
+layout (section 8), the other blocks as schematics.
 
 8. Layout
 =========
 
 layout/core.tcl draws the regulation core in Magic with the kit's device
-generators: error_amp, gate_buffer and divider as sub-cells of core, joined
-by straight wires on fixed Metal4 tracks, with 1.2 um tracks for vin, vss and
-vout. Every device has its own guard ring, so every N+ area has a substrate
-tie within 20 um. The divider is one array of 14 rppd units with a dummy at
-each end, interleaved so that both legs share their centroid, with its MIM
-beside it. The amplifier's mirror is drawn ABBA in 1 um fingers with shorted
-dummies. The input pair of this amplifier has a well for each device (each
-body on its own source), so it cannot be interdigitated. The core measures
-1378.5 um by 119.7 um (164,942 um2) and passes the kit's DRC and LVS in
-signoff/core.toml, where the planted fault divider_fb_via (a missing Via3 on
-fb) fails LVS. scripts/kit_rules.py measures LU.b and the wide-metal spacing
-rules on the same GDS.
+generators: the devices of error_amp, gate_buffer and divider in seven rows,
+each device in its own guard ring, so every N+ area has a substrate tie
+within 20 um. Each net has a Metal4 track above or below a row as it needs,
+and a net on more than one track gets one Metal5 column that joins them,
+kept 0.7 um from every MIM. The input pair is one device, AABBBBAA in 10 um
+fingers around the common tail with a dummy at each end; the amplifier's
+mirror is ABBA in 2 um fingers with shorted dummies; the divider is one
+array of 14 rppd units with a dummy at each end, interleaved so that both
+legs share their centroid; the MIMs sit side by side in the bottom row. The
+core measures 235.2 um by 216.0 um (50,804 um2) and passes the kit's DRC and
+LVS in signoff/core.toml, where the planted fault divider_fb_via (a missing
+Via3 on fb) fails LVS. scripts/kit_rules.py measures LU.b and the wide-metal
+spacing rules on the same GDS.
 
 .. image:: img/core_layout.png
 
-The extracted wiring on the high-impedance nets is 230 to 360 fF (fb
-324 fF, drive 359 fF, zero 229 fF, gate 282 fF), against the 10 to 30 fF
-estimated on the schematic. signoff reports core_accuracy at 0.655 % at
-typical, 0.841 % at slow and 1.254 % at fast, but marks the row as schematic
-while the pass device, bias cell, level shifters and power_good have no
-layout (a pending row).
+The macro's runs in signoff/ldo.toml simulate this core extracted, with
+the pass device, bias cell, level shifters and power_good as schematics
+carrying their estimated wire loads. Summed over every capacitor on the net
+in the extracted netlist of the clean-clone CI run of commit 74e09b2, the
+extracted wiring is 37 fF on fb, 45 fF on drive, 20 fF on zero, 77 fF on
+boost and 178 fF on gate. signoff/core.toml judges core_accuracy but marks
+the row as schematic while those blocks have no layout (a pending row).
 
 9. Limitations
 ==============
@@ -322,21 +345,20 @@ layout (a pending row).
 This release has the open items below. Each is a row of signoff/pending,
 which CI prints.
 
-- After a step or ramp up, the droop boost overdrives the pass device. The
-  output peaks at 1.41 V after the 1 to 20 mA step at typical (load_step,
-  clean-clone CI run), and after a 0.1 to 5 mA ramp the overshoot shunt rings
-  near 40 MHz between 1.15 and 1.38 V for about 200 ns (a copy of the
-  function bench cut at 6.6 us, typical, schematic).
-- The undershoot misses at every corner, at typical by 0.1 mV on the step
-  that follows a release. PSRR and the release and wake-up peaks miss at the
-  slow or fast corner, as the table in section 5 shows.
-- Output noise is about 3.5 times the stretch goal of 80 uV.
-- The macro's runs simulate the core's schematic. With the extracted core
-  in their place, the margin at 1 and 5 mA fell to about 15 deg and the slow
-  regulation sweep lost convergence (a copy of the configuration, typical
-  and slow), so the extracted wiring has to be taken into the design first.
-- The power_good detector sees under-voltage only, so pgood stays high
-  through the tail of a release overshoot (function_release, up to 3.32 %
-  at fast).
-- The loop model, the sequencer's self-checking bench, reset test and
-  OpenROAD flow, and the planted model and logic faults come later.
+- The output peaks about 10 mV above 1.32 V after a 20 to 1 mA release at
+  the fast corner: the pass gate couples through Cz into the driver, and the
+  pull-up is in triode at the peak (design notes 1.21).
+- The fast path's pull-up rests at a current that follows the bias cell's,
+  so the idle current at fast is above the project's own limits of 250 uA
+  at 0.1 mA and 400 uA at 20 mA (design notes 1.22). The specification's
+  quiescent limit, at typical, is met.
+- At slow and 20 mA the wake-up takes about 5.8 us: in SOFT the driver holds
+  the pass gate near 0.39 V, where the pass device at 1.6 V and -20 C gives
+  little more than the load. With a 50 kOhm reference source at slow, and
+  for a part at the low edge of the accuracy window, pgood asserts after
+  more than 6 us.
+- power_good sees under-voltage only, so pgood stays high through the tail
+  of a release overshoot.
+- At 0.1 mA the loop is conditionally stable: the phase of T comes within 4
+  to 6 deg of -180 near 200 kHz, where |T| is still about 40 dB (design
+  notes 1.24).

@@ -95,7 +95,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    With both comparator inputs at 0 V in OFF and BIAS the shunt gate sat at
    0.8 V. A switch on amp_en_b holds it at 0 V while the loop is off.
 
-1.14 Ringing after a ramp from light load (open)
+1.14 Ringing after a ramp from light load (closed by 1.17 h)
    In the function bench the 0.1 to 5 mA ramp of 1 us starts on the 0.1 mA
    loop, whose crossover is near 0.6 MHz, so the output falls about 120 mV in
    the first 150 ns and the droop boost fires. Its charge lands on Cz and
@@ -131,14 +131,18 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    as switches on the slope of vout, and together they ring for about
    150 ns. The fix has to make at least one of them act in proportion to the
    output error, not to its slope alone.
+   The class-AB core of note 1.17 h has neither switch. In the clean-clone
+   CI run of commit e380b69 the 0.1 to 5 mA ramp peaks at 1.201, 1.200 and
+   1.203 V and dips to 1.124, 1.150 and 1.153 V (typical, slow, fast), and
+   the step peaks after the load_step bench's steps are at most 1.207 V.
 
 1.15 Undershoot of a step that follows a release
    The load_step bench first took its undershoot from the first 1 to 20 mA
    step only, 135.1 mV at typical. Its second, identical step comes 3 us
    after a 20 to 1 mA release, while the output is still at 1.210 V and the
    integrator is still unwinding, and falls to 1.060 V, 150.1 mV. The bench
-   now reports the worse of the two steps, so the row misses at typical by
-   0.1 mV and is pending.
+   now reports the worse of the two steps. With the class-AB core it is
+   128.8 mV at typical (clean-clone CI run of commit e380b69).
 
 1.16 Charge case of the load step
    The 1 to 20 mA edge of 100 ns is a ramp of a = 0.19 mA/ns into 400 pF. If
@@ -158,14 +162,12 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    falls short by an order of magnitude. The figures are from this
    calculation, not a simulation.
 
-1.17 Second fast path and single-tail amplifier not landed (open)
+1.17 Class-AB fast path and single-tail amplifier
    Seven topologies were tried for the class-AB fast path, each on the
-   schematic in copies of the load_step and stability benches at typical with candidate netlists in
-   place of the error amplifier and gate buffer (run folders under
-   /tmp/core, not kept). None met every row together, so the first cut's
-   gate buffer and amplifier stay in this release, and rows undershoot,
-   step_overshoot, release_overshoot, ramp_overshoot, ramp_dip and the quiet
-   rows stay pending. The attempts are below.
+   schematic in copies of the load_step and stability benches at typical,
+   with candidate netlists in place of the error amplifier and gate buffer
+   (run folders under /tmp/core, not kept). The last of them, retuned
+   (attempt h), is the design of this release. The attempts are below.
 
    a. An AC-coupled PMOS sense (2 pF MIM from vout, weak inversion) mirrored
       into a gate sink, and a class-AB stage coupled into the amplifier output
@@ -225,14 +227,12 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
       1.2745 V, and at most 0.04 mV peak to peak in the quiet bench. It
       misses the quiet bench's idle-current rows at fast (246 to 328 uA at
       0.1 mA, 331 to 415 uA at 20 mA), and the quiet bench's operating point
-      fails at slow and 20 mA in 7 of 10 samples. The fast margin and
-      release peak have almost no room, the load step and stability were not
-      run with mismatch, and the macro benches (function runs, quiescent)
-      were not run. It came too late in this round to be drawn, laid out and
-      signed off, so it is the starting point of the next. Its netlists are
-      in section 6.
+      failed at slow and 20 mA in 7 of 10 samples (note 3.13). It is the
+      design of this release: its schematics are xschem/error_amp.sch and
+      xschem/gate_buffer.sch, it is drawn and extracted (section 5), and the
+      changes made to it afterwards are notes 1.19 to 1.21.
 
-1.18 Pass device at the edge of saturation at slow (open)
+1.18 Pass device at the edge of saturation at slow
    In a signoff sim run of the load_step bench at slow (ss, 1.6 V, -20 C, on
    the schematic, run folder build/signoff/ls_slow_old) the pass gate sits at
    0.385 V at 20 mA, 1.205 V below vin, with 0.40 V across the device. A
@@ -244,6 +244,105 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    the overdrive by about a fifth), which moves the gate pole and the 20 mA
    crossover, so it is left for the next round of the loop with the fast
    path (note 1.17, attempt g).
+   Attempt h of note 1.17 raised the loop gain at 10 kHz by 9 to 15 dB
+   instead, and PSRR at slow and 20 mA is 44.7 dB on the extracted core
+   (signoff sim of psrr at slow, run folder /tmp/runs/x_psrr_slow, not
+   kept). The pass device stays 2 mm and still sits at the knee.
+
+1.19 Soft-start floor removed at once at ON
+   In SOFT the fast path's sense biases are off, and a floor MTS adds to the
+   amplifier's tail instead, switched off by full_drive at ON. At 8 uA
+   (MTS of m=4) the wake-up at typical settled in 4.98 us at 5 mA, 5.18 us
+   at 20 mA and 5.38 us with a 50 kOhm reference source (signoff sim of
+   wakeup at typical on the schematic, run folders under /tmp/runs, not
+   kept): removing 8 uA of tail at once dropped boost by 87 mV and dipped
+   the output by 63 mV after it had settled. In copies of the wake-up bench
+   (/tmp/work/wk1 to wk3, not kept) the dip was 8 mV with the floor kept on
+   in ON, the wake-up failed at 0.65 V with the sense biases on in SOFT as
+   well, and it grew with MSW on from the start. A floor of m=2 dipped
+   32 mV, m=1 15 mV (settling in 4.09 us at typical), no floor 10 mV, and a
+   slow RC release of the floor 15 mV with a 12 mV sag after it. The floor
+   is m=1, 2 uA.
+
+1.20 Pull-up mirror pole on the extracted core
+   With the core drawn, the fast margins fell to 39.7 deg at 5 mA and 43.6
+   deg at 20 mA (signoff sim of stability at fast on the extracted core, run
+   folder /tmp/runs/x_stability_fast, not kept), against 50.0 and 45.1 deg on
+   the schematic (/tmp/runs/s_stability_fast, not kept). Between 10 and 32
+   MHz |T| fell only from 8.7 to 1.2 dB, and the phase fell from -104 deg at
+   10 MHz to -146 deg at 40 MHz, so the crossing moved from 32 to 38 MHz,
+   onto that slope. In an operating point of the schematic's deck at fast and
+   5 mA (/tmp/work/d5, not kept) the pull-up MUS rested at 159 uA (gm 1.09
+   mS) and the gate sink MGS at 27 uA, so the pull-up carries most of the
+   gain there, and its mirror node gsrc has its pole near 50 MHz by hand:
+   MUD's 68 uS at 9.9 uA into MUS's gates and the 62 fF of wiring of that
+   extraction. MUD is now doubled and MBN2 halved, so MUN rests at twice the
+   current into a 1:8 mirror: the same pull-up current with the pole about
+   twice as high. The droop side got the same change (MGD of m=2, MGP 1.2
+   times MBP2 into a 1:6 mirror). In copies of the stability bench on the
+   extracted netlist with the widths edited (run folders under /tmp/work/exp,
+   not kept) the pull-up change alone gave 50.1 and 53.0 deg at fast, 5 and
+   20 mA, and the droop change alone 38.4 and 43.8 deg. Drawn and extracted,
+   with MGP at 1:1, the slow undershoot was 150.06 mV
+   (/tmp/runs2/load_step_slow, not kept); MGP at 1.2 times (1.2 times its
+   rest current) gave 139.7 mV and 47.0 deg at fast, 5 mA, in the edited
+   copies, and is the drawn size.
+
+1.21 Release peak at fast (open)
+   The release_overshoot row misses at fast: 1.3242 V on the first extracted
+   core and about 1.331 V after note 1.20 (figures in the README's table). In
+   the first release of the load_step bench at fast (a copy of the deck that
+   saves the core's nodes, /tmp/work/exp/base/lsw_fast, not kept) the pass
+   current follows the 100 ns load ramp about 0.45 mA above the load, which
+   is 112 mV on 400 pF, the charge case of note 1.16 in reverse. Two things
+   limit it. The gate rises 0.47 V and couples through Cz into drive, which
+   rose from 0.68 to 0.84 V and turned the driver MD up against the pull-up.
+   And at the peak MUS has only 0.5 V across it, in triode, where its current
+   follows how low gsrc is pulled; the doubled diode of note 1.20 pulls gsrc
+   less far, which is why the peak rose. Four attempts in copies of the
+   bench, each with the stability bench at fast: MUS of m=10 on the
+   schematic, before the core was drawn, gave 1.329 V; MUS 1.25 times wider
+   on the extracted core 1.3245 V but 41.4 deg at 5 mA; MAN twice as wide
+   (more tail current into the amplifier on an overshoot) 1.3264 V but 45.8
+   deg at 0.1 mA, and four times as wide 40.7 deg at 0.1 mA. Every gain that
+   the pull-up or the amplifier adds at rest adds to the loop gain at 30 to
+   40 MHz at fast, so no size meets both rows. The row is pending.
+
+1.22 Idle current at fast (open)
+   The pull-up's rest current follows the bias cell's current: before note
+   1.20 MUN rested at 4.0, 6.3 and 9.9 uA at slow, typical and fast
+   (operating points of the stability deck at 5 mA on the schematic,
+   /tmp/work/d5, not kept), and MUS at 16 times that; MUN now rests at twice
+   that and MUS at 8 times MUN. The quiet bench's idle current at fast is
+   therefore above its project rows, and at typical one mismatch sample
+   (sample 9) is 4 uA over 250 uA at 0.1 mA (figures in the README's table).
+   Lowering the pull-up's ratio raises the release peak of note 1.21 (MUS of
+   m=10 gave 1.329 V at fast), and gating the preset path off in ON saved
+   almost nothing at the worst sample. Both rows are pending.
+
+1.23 Late disturbances of the wake-up at typical (open)
+   The clean-clone CI run of commit e380b69 shows two at typical: in the re-
+   wake of a half-charged domain the output peaks at 1.277 V at 4.44 us and
+   is 8.57 % from 1.2 V at 5.11 us with pgood high (row rewake_error), and
+   the 20 mA wake-up settles only at 5.50 us. Both come late in the wake-up,
+   where the switch to ON dipped the output in note 1.19, but the benches
+   save no internal node and no copy was run, so the cause is not checked.
+   The clean-clone CI run of commit 74e09b2 gives 5.48 us at typical and 5.09
+   us at fast for the wake-up with the reference source at an end of its
+   range (row wakeup_time_reference), and 100 % for function_release at slow,
+   a figure whose cause was not read. The rows are pending.
+
+1.24 Phase near -180 deg below the crossover at light load (open)
+   The margin rows judge the crossings of |T| with 1 only. At 0.1 mA the
+   phase of T comes to -175.2, -173.9 and -176.1 deg near 200 kHz (typical,
+   slow, fast), where |T| is still 38 to 41 dB, and at 1 mA to -167 to
+   -170 deg near 300 kHz (stability runs of the clean-clone CI run of commit
+   e380b69, read with ledro.loopgain). The loop is conditionally stable
+   there: a large signal that cuts the gain by 40 dB near 200 kHz would leave
+   it without margin. The quiet bench's 2 pC kick, the wake-ups and the
+   function runs at 0.1 mA show no oscillation, but no row bounds this, and
+   the cause (the integrator with the light-load output pole) is not
+   reworked yet.
 
 2. Bias cell and level shifter
 ==============================
@@ -333,12 +432,13 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    SOFT, or a pgood that also waits for fb, is the likely fix and has not been
    tried.
 
-3.10 Corner misses not analysed yet (open)
-   The clean-clone CI run of the first cut misses four rows at a corner for
-   causes not yet looked into: undershoot at slow and fast (200.2 and
-   185.4 mV), PSRR at slow (35.0 dB), the wake-up peak at fast (1.434 V at
-   5 mA) and the release peak at slow and fast (1.407 and 1.346 V). No fix
-   has been tried. Each is a pending row with these figures.
+3.10 Corner misses of the first cut (closed by 1.17 h)
+   The clean-clone CI run of the first cut missed four rows at a corner:
+   undershoot at slow and fast (200.2 and 185.4 mV), PSRR at slow
+   (35.0 dB), the wake-up peak at fast (1.434 V at 5 mA) and the release
+   peak at slow and fast (1.407 and 1.346 V). The class-AB core of note
+   1.17 h, drawn and extracted, meets all of them except the release peak at
+   fast (note 1.21); the figures are in the README's results table.
 
 3.11 Whole-circuit run over its time limit
    The scenario of one 10 us run took 9 min 3 s at typical on a loaded
@@ -355,6 +455,40 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    fb, and the pair sat balanced. A .nodeset on vout did not move it. The
    load now follows the output below 0.1 V, as in the macro benches, and its
    slope at 1.2 V is zero.
+
+3.13 False operating point of the load-step and quiet benches
+   With an ideal current-source load the operating point of the load_step
+   bench at slow and 20 mA, and of the quiet bench in 7 of 10 samples, had
+   the output at -20.8 V. The load of both benches now follows the output
+   below 0.1 V through the tanh step of note 3.3, set by a source in mA, as
+   in the macro benches, and both reach their operating point.
+
+3.14 Stalls at clock edges with the extracted core
+   With the extracted core the macro runs stalled again on "timestep too
+   small" at clock edges in signoff sim runs of commit ef3ff9e (/tmp/runs,
+   /tmp/runs4, not kept): wakeup at slow and 20 mA at 6.79 us on node clk,
+   and with 10 fF on clk at 6.78 us on vin; rewake at slow at 2.92 us on the
+   reset buffer's inner node; function_step at slow at 2.3 us on vin. The
+   sign-off options now add 10 aF from every node to ground (cshunt=1e-17),
+   far below the capacitance of any node of the circuit, and the rewake run
+   at slow then finished (4.39 us, in a copy of the configuration,
+   /tmp/runs4/t_rewake_slow, not kept). The 10 fF clock wire stays in the
+   fixture as the wire that it stands for. The clean-clone CI run of commit
+   e380b69 still stalled once, in the 5 mA wake-up at typical at 1.76 us on
+   node vref, and took about twice as long on its macro runs as the runs
+   without cshunt (about 13 to 16 min against 7 to 9 min, on a machine
+   shared with the crossings run for part of the time), so the stall is
+   open (pending rows) and the time is part of the pending row ci_time.
+
+3.15 Wake-up edge bench emptied by the extracted core
+   The wake-up edge bench wrapped the cell core to put the part's offset in
+   series with its reference. With core listed as a cell with a layout,
+   signoff put the extracted core in place of every definition of core,
+   the wrapper with it, and stopped with "the deck never uses
+   {vref_offset}" (signoff sim of wakeup_edge at typical, commit ef3ff9e).
+   The bench now defines its own analog top, spice/ldo_analog.spice with the
+   core's reference taken through the offset, and tests/test_benches.py
+   checks that the copy is otherwise the same as the product's.
 
 4. Power good
 =============
@@ -402,15 +536,21 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    run stopped on "timestep too small" at 4 us with a 10 ns step limit. Both
    are pending (pgood_assert_edges, pgood_band_edges, wakeup_time_edges).
 
-4.9 Late switch to ON at slow (open)
-   SOFT now waits for power_good. At slow the synchronized power_good arrives
-   about 5.5 us after en, and the release of the soft-start bound at ON then
-   lifts the output to 1.2253 V against a final 1.2007 V, 0.6 mV outside the
-   2 % band, after it had settled, so wakeup_time reads 5.53 us (clean-clone
-   CI run of this release). In the first cut ON came at a fixed 3.6 us,
-   inside the settling. A softer release of the bound, or a bound that
-   releases after its minimum count while pgood waits for power_good, are the
-   candidates; neither was tried.
+4.9 Late switch to ON at slow (5 mA closed, 20 mA open)
+   SOFT waits for power_good. At slow the synchronized power_good arrived
+   about 5.5 us after en with the first cut, and the release of the
+   soft-start bound at ON then lifted the output to 1.2253 V against a final
+   1.2007 V, so wakeup_time read 5.53 us (clean-clone CI run of the first
+   cut). With the class-AB core and the 2 uA floor of note 1.19 the 5 mA
+   wake-up at slow settles in 4.71 us (clean-clone CI run of commit
+   e380b69). At 20 mA it does not settle by the end of the 7 us run: in a
+   copy of the wake-up bench at slow, 20 mA and 1 kOhm (commit d1535cc,
+   /tmp/work/exp/wk_s20, not kept) the output rose at 0.14 V/us from 0.7 V,
+   with drive at 1.16 V and the pass gate held near 0.39 V, so in SOFT the
+   pass device at 1.6 V and -20 C gives only about 56 uA more than the load.
+   Whether the bound or the headroom of the driver's stack holds the gate
+   there was not separated. A wider pass device (note 1.18) or a bound that
+   lets the gate lower are the candidates; neither was tried.
 
 5. Layout
 =========
@@ -442,96 +582,48 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    1.595 V, 32.9 %). signoff/core.toml raises itl1 and itl2 to 500, and the
    sweep converges at every point.
 
-5.7 Wiring far above the estimates (open)
+5.7 Wiring far above the estimates
    The first placement put 643 fF on fb. Reordering the devices took it to
-   324 fF, but drive, zero and gate still carry 229 to 359 fF against 10 to
-   30 fF estimated. The divider's MIM was matched to the estimated fb
-   capacitance, and the macro with the extracted core loses margin at 1 and
-   5 mA (pending row layout).
+   324 fF, but drive, zero and gate still carried 229 to 359 fF against 10 to
+   30 fF estimated, and the macro with that extracted core (the first cut's
+   gate buffer) lost its margin at 1 and 5 mA (14.6 and 15.2 deg at typical).
+   The core is now drawn in seven rows of devices of about one height, each
+   row's devices sharing its supply rails, with the nets carried between rows
+   on Metal5 columns over the devices that they join. Summed over every
+   capacitor on the net in the extracted netlist, to ground and to other
+   nets, fb carries 37 fF, drive 45 fF, zero 20 fF, boost 77 fF, gate 178 fF
+   and gsrc 66 fF (the extracted netlist of the clean-clone CI run of commit
+   74e09b2). The area fell from 164,942 to 50,804 um2.
 
-6. Candidate core of the next round
-===================================
+5.8 Metal5 column beside a MIM
+   The first Metal5 columns passed 0.4 um from a MIM's bottom plate, which
+   is Metal5 wider than 10 um, and the kit's DRC flagged the wide-line space
+   of 0.6 um (M5.f). The columns keep 0.7 um from every MIM.
 
-The netlists below are those of attempt h in note 1.17, as the exploration
-runs simulated them with the divider, pass device and the rest of the macro
-unchanged. In core.spice the amplifier's tail node boost joins the two cells
-in place of fb and vref_soft on the gate buffer, and the gate buffer takes
-full_drive_b as well. They are a record of the runs, not a source of the
-product, and carry no size reasons yet.
+6. Mismatch and corner crossings
+================================
 
-::
+6.1 Mismatch, 50 samples at typical
+   make mismatch on commit ef3ff9e (build/mismatch/run, not kept), with the
+   regulation core extracted and the other blocks as schematics (the
+   report's header says schematic, as signoff marks a run while some blocks
+   have no layout): the output error over the load sweep has a mean of
+   0.153 % and a sigma of 0.100 %, so mean plus 3 sigma is 0.453 %, and the
+   worst of the 50 samples is 0.478 %. The lowest output has a mean of
+   1.2002 V and a sigma of 1.96 mV (1.1944 V at mean less 3 sigma), the
+   highest 1.2007 V and 1.94 mV (1.2065 V at mean plus 3 sigma). No sample
+   is above 3 %. The first cut's amplifier gave a sigma of 18.6 mV on the
+   same bench.
 
-   .subckt error_amp vin vss vref fb vref_soft drive zero gate preset boost ibias_amp amp_en amp_en_b
-   XMB ibias_amp ibias_amp vin vin sg13_hv_pmos w=2u l=2u ng=1 m=5
-   XMT boost ibias_amp vin vin sg13_hv_pmos w=4u l=2u ng=1 m=1
-   XM1 mirror vref_soft boost boost sg13_hv_pmos w=40u l=2u ng=1 m=1
-   XM2 drive fb boost boost sg13_hv_pmos w=40u l=2u ng=1 m=1
-   XMN1 mirror mirror vss vss sg13_hv_nmos w=4u l=8u ng=1 m=1
-   XMN2 drive mirror vss vss sg13_hv_nmos w=4u l=8u ng=1 m=1
-   XCZ drive zero cap_cmim w=21u l=21u m=1
-   XRZ zero gate vss rppd w=0.5u l=73u m=1 b=0
-   XMZ zero zbias gate vss sg13_hv_nmos w=8u l=2u ng=1 m=1
-   XMZD zbias zbias gate vss sg13_hv_nmos w=10u l=2u ng=1 m=1
-   XMZF zbias ibias_amp vin vin sg13_hv_pmos w=2u l=2u ng=1 m=1
-   XMRP zbias gate vin vin sg13_hv_pmos w=2u l=0.4u ng=1 m=1
-   XMCF clamp_top ibias_amp vin vin sg13_hv_pmos w=2u l=2u ng=1 m=2
-   XMCR clamp_top clamp_top vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1
-   XMCLD clamp_gate clamp_gate clamp_top clamp_top sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-   XMCS clamp_gate clamp_top vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1
-   XMCL vss clamp_gate drive drive sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-   XMS1 vref amp_en vref_ramp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-   XRSS vref_ramp vref_soft vss rppd w=0.5u l=194.6u m=1 b=0
-   XCSS vref_soft vss cap_cmim w=58u l=58u m=1
-   XMS2 vref_soft amp_en_b fb vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-   XMS3 drive amp_en_b preset vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-   XCW1 drive vss cparasitic C=10f
-   XCW2 vref_soft vss cparasitic C=10f
-   XCW3 zero vss cparasitic C=10f
-   .ends
-   
-   .subckt gate_buffer vin vss vout gate drive zero preset boost ibias_buf amp_en amp_en_b full_drive full_drive_b
-   XMB ibias_buf ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=5
-   XMF gate ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=10
-   XMR limit_ref ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=5
-   XMLD limit_ref limit_ref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=15
-   XMD gate drive source vss sg13_hv_nmos w=60u l=0.45u ng=4 m=1
-   XMDS gate gate vin vin sg13_hv_pmos w=7u l=0.4u ng=1 m=1
-   XMPU gate amp_en vin vin sg13_hv_pmos w=10u l=0.4u ng=1 m=1
-   XML source limit_ref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=520
-   XMSW source full_drive vss vss sg13_hv_nmos w=100u l=0.45u ng=10 m=1
-   XMPS preset ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=5
-   XMPR preset preset vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-   * references: PMOS diode at 2 uA, NMOS diode at 2 uA
-   XMBPE bias_p full_drive fast_on_p vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-   XMBP1 fast_on_p limit_ref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=3
-   XMBP2 bias_p bias_p vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=20
-   XMBNE bias_n full_drive_b fast_on_n vin sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-   XMBN1 fast_on_n ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=1
-   XMBN2 bias_n bias_n vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=20
-   * pass replica: the droop path idles lower at heavy load
-   XMRG bias_p gate vin vin sg13_hv_pmos w=1u l=5u ng=1 m=1
-   XRBP bias_p sense_p vss rppd w=0.5u l=486u m=1 b=0
-   XMRN replica_n gate vin vin sg13_hv_pmos w=1u l=100u ng=1 m=1
-   XMRND replica_n replica_n vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
-   XMRNS bias_n replica_n vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
-   XRBN bias_n sense_n vss rppd w=0.5u l=243u m=1 b=0
-   XCSP vout sense_p cap_cmim w=40u l=40u m=1
-   XCSN vout sense_n cap_cmim w=40u l=40u m=1
-   * droop: gate sink and integrator charge
-   XMGP gsink sense_p vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=10
-   XMGD gsink gsink vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-   XMGS gate gsink vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=12
-   * overshoot: gate pull-up and integrator discharge
-   XMUN gsrc sense_n vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=50
-   XMUD gsrc gsrc vin vin sg13_hv_pmos w=4u l=0.4u ng=1 m=1
-   XMUS gate gsrc vin vin sg13_hv_pmos w=4u l=0.4u ng=1 m=16
-   XCW1 gate vss cparasitic C=30f
-   * adaptive tail of the amplifier's pair
-   XMAP boost sense_p vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=3
-   XMAN tail_n sense_n vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=6
-   XMAD tail_n tail_n vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-   XMAM boost tail_n vin vin sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-   * amplifier floor through soft-start
-   XMTS soft_tail ibias_buf vin vin sg13_hv_pmos w=2u l=2u ng=1 m=4
-   XMTSW boost full_drive soft_tail vin sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-   .ends
+6.2 Corner crossings (partial)
+   make crossings on commit e380b69 (build/crossings, not kept) ran the
+   first crossing, ss at 2.0 V and 105 C with res and cap wcs and vddl at
+   1.08 V, through four of its six benches before it was stopped to free
+   the machine for the clean-clone CI run: bias start-up 0.229 us; output
+   error over supply and temperature 0.076 %; margins of 59.0, 79.9, 52.9
+   and 58.6 deg at 0.1, 1, 5 and 20 mA (crossings near 2.0, 10.2, 31.0 and
+   29.9 MHz); undershoot 146.5 mV, step peak 1.205 V, release recovery
+   0.242 us, release dip 1.196 V, and a release peak of 1.347 V, which
+   misses 1.32 V as at fast (note 1.21). Its wake-up and quiet runs and the
+   other five crossings were not run on this core. The first cut's
+   crossings are in the pending row crossings_run.

@@ -124,34 +124,37 @@ results table of the README.
        rising-slope path and unwind are thresholded switches outside the
        small-signal loop, and they ring after steps and ramps.
      - high
-     - Open. Seven class-AB fast paths were simulated (design notes 1.17),
-       and the first cut's gate buffer stays in this release. The last, an
-       adaptive tail on a single-tail pair with an exponential gate sink,
-       retuned (attempt h), met the load-step, margin, PSRR, accuracy and
-       wake-up limits at the three corners in exploration runs, but is not
-       drawn, laid out or signed off yet.
-     - Rows undershoot, step_overshoot, release_overshoot, ramp_overshoot
-       and ramp_dip (all pending), at every corner
+     - Built. The gate buffer holds no comparator or threshold: an
+       exponential gate sink and a gate pull-up driven by AC-coupled
+       weak-inversion sense devices, and an adaptive tail that grows the
+       amplifier's single tail with the error (design notes 1.17 h, 1.20).
+       The release peak at fast stays 10 mV over its project row after three
+       attempts (design notes 1.21).
+     - Rows undershoot, step_overshoot, release_overshoot (pending at
+       fast), ramp_overshoot and ramp_dip, at every corner on the extracted
+       core
    * - R3-2
      - A limit cycle that no row sees: mismatch sample 8 at 0.1 mA
        oscillates at 27 MHz.
      - high
      - Bench quiet built: 2 us at a constant 0.1 and 20 mA after a 2 pC
-       kick, 10 mismatch samples at every corner. It finds the first cut's
-       limit cycles (161.5 mV at typical, 378.8 mV at fast), so the fix
-       waits for the fast path of R3-1.
+       kick, 10 mismatch samples at every corner. It found the first cut's
+       limit cycles (161.5 mV at typical, 378.8 mV at fast); the class-AB
+       core of R3-1 shows none (at most 0.05 mV peak to peak). Its idle
+       current stays over the project rows at fast (design notes 1.22).
      - Project rows quiet_output, quiet_idle_light and quiet_idle_heavy
-       (pending)
+       (the idle rows pending at fast)
    * - R3-3
      - Amplifier offset set by its separate tails and small mirror through
        the degeneration: output sigma 14 to 17.5 mV.
      - high
-     - Open in the product. A single tail with split degeneration and an
-       8/32 um mirror gave an output sigma of 2.1 to 2.5 mV but cost the
-       0.1 mA margin (39 deg), and the adaptive-tail pair of attempt g gave
-       1.7 to 2.0 mV (design notes 1.17). make mismatch runs 50 samples.
-     - Row vout_accuracy (10 samples, every corner); project rows
-       accuracy_budget_low and accuracy_budget_high (pending); make mismatch
+     - Built. One tail for the 40/2 um pair, with no degeneration, and a
+       4/8 um mirror; the adaptive tail current is common mode at rest, so
+       the pair sets the offset (design notes 1.17 g and h). make mismatch
+       runs 50 samples at typical.
+     - Row vout_accuracy (10 samples, every corner, extracted core);
+       project rows accuracy_budget_low and accuracy_budget_high; make
+       mismatch
    * - R3-4
      - pgood is the ON state alone: it asserts during a slow re-wake with
        the output at 1.160 V.
@@ -159,10 +162,10 @@ results table of the README.
      - power_good leaf: a resistor-ratio divider on vout against vref, a
        large-area comparator with a switched tap for hysteresis, and a down
        shifter to vddl. The sequencer synchronizes it, SOFT waits for it,
-       and pgood follows it in ON through a deglitch. The slow re-wake now
-       reads 0.41 %. Waiting for power_good moves the switch to ON later at
-       slow, where the release of the soft-start bound now lands after the
-       output has settled (wakeup_time 5.53 us, pending, design notes 4.9).
+       and pgood follows it in ON through a deglitch. The slow re-wake reads
+       0.97 % in the clean-clone CI run of commit e380b69. With the class-AB
+       core the 5 mA wake-up at slow settles in 4.71 us; at 20 mA it does
+       not settle by 7 us at slow (pending, design notes 4.9).
      - Rows function_typical, function_corners; project rows
        power_good_rise, power_good_fall, power_good_delay and the
        pgood_band rows of every macro bench
@@ -185,39 +188,47 @@ results table of the README.
      - high
      - The whole-circuit scenario runs as four benches (function,
        function_step, function_release and rewake).
-     - .ci/run on a clean clone; run times in the README
+     - .ci/run on a clean clone; run times in the README (85 min 28 s for
+       commit 74e09b2, pending row ci_time)
    * - R3-8
      - regulation, stability, psrr and noise reach their operating point
        only through the transient fallback.
      - medium
      - Open. The small-signal benches load vout with a current that follows
        the output below 0.1 V, as the macro benches do, which removed a false
-       operating point with the output below ground (design notes 3.12). The
-       clean-clone CI run still notes the transient fallback for regulation,
-       stability, load_step, psrr, noise and quiet.
+       operating point with the output below ground (design notes 3.12 and
+       3.13). Whether signoff still notes the transient fallback for these
+       benches is read from the final CI run's notes; the cause is not
+       analysed yet.
      - Signoff notes of those benches; pending row operating_point
    * - R3-9
      - PSRR 35 dB at slow and 20 mA.
      - high
-     - Cause found, fix open: at ss, 1.6 V, -20 C and 20 mA the pass device
-       sits at the knee of its output curve (design notes 1.18). The loop
-       gain at 10 kHz is printed by the stability bench.
-     - Row psrr (pending); figure loop_gain_10khz_db
+     - Cause found: at ss, 1.6 V, -20 C and 20 mA the pass device sits at
+       the knee of its output curve (design notes 1.18). Fixed by the loop
+       gain at 10 kHz, 9 to 15 dB higher in the class-AB core, with no
+       supply feed-forward; the stability bench prints the loop gain at
+       10 kHz.
+     - Row psrr at every corner on the extracted core; figure
+       loop_gain_10khz_db
    * - R3-10
      - Wake-up overshoot at fast, and a soft-start that depends on the
        reference's source.
      - medium
-     - Open for the overshoot. The soft-start RC (about 100 kOhm and 5 pF)
-       is in series with the reference's source, so the wake-up is stated
-       for a source of 1 to 50 kOhm and run at both ends.
-     - Row wakeup_overshoot (pending at fast); project rows
-       wakeup_time_reference and wakeup_overshoot_reference
+     - The wake-up peak at fast is 1.202 V at 5 mA with the class-AB core
+       (clean-clone CI run of commit e380b69). The soft-start RC (about
+       100 kOhm and 5 pF) is in series with the reference's source, so the
+       wake-up is stated for a source of 1 to 50 kOhm and run at both ends;
+       pgood asserts late at slow with 50 kOhm (pending).
+     - Row wakeup_overshoot; project rows wakeup_time_reference,
+       wakeup_overshoot_reference and pgood_assert_wakeup
    * - R3-A
      - A linear derivative path cannot carry the step.
      - high
      - The charge case is written out (design notes 1.16): about 0.13 S
-       within 20 ns of the edge. No linear path was built.
-     - Row undershoot at slow (pending)
+       within 20 ns of the edge. The fast path is the exponential gate sink
+       of R3-1, not a linear path.
+     - Row undershoot at every corner on the extracted core
    * - R3-B
      - A fast path's own loop can cross over above its poles, and its gain
        varies with load.
@@ -241,8 +252,8 @@ results table of the README.
        window are run by bench wakeup_edge, with an offset on the core's
        reference inside the bench.
      - Project rows accuracy_budget_low and accuracy_budget_high,
-       power_good_rise, power_good_fall, pgood_assert_edges and
-       wakeup_time_edges (pending)
+       power_good_rise, power_good_fall, pgood_assert_edges (pending) and
+       wakeup_time_edges
    * - R3-E
      - pgood's latency is not stated.
      - medium

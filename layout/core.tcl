@@ -19,8 +19,13 @@ proc snap {value} {
 # nothing is painted while drawing is off, so terminals can be listed first
 set drawing 1
 
+# origin of the row being drawn
+set row_y 0.0
+
 proc rect {layer x1 y1 x2 y2} {
     if {!$::drawing} return
+    set y1 [expr {$y1 + $::row_y}]
+    set y2 [expr {$y2 + $::row_y}]
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
@@ -38,6 +43,7 @@ proc pin {name layer x y index} {
 }
 
 proc place {cell instance x y} {
+    set y [expr {$y + $::row_y}]
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell child 0 0
     identify $instance
@@ -51,19 +57,15 @@ proc device {cell generator parameters} {
 }
 
 # -----------------------------------------------------------------------------
-# Device rows
+# Devices
 # -----------------------------------------------------------------------------
 
-# A block is one row of devices, each in its own guard ring. Drains and
-# sources leave on Metal3 upwards from the middle of their Metal2 stripes,
-# gates and bulk taps leave downwards, and MIM plates leave on Metal5 and
-# TopMetal1. Every net has one Metal4 track above the row and one below, as
-# needed, and a Metal3 column at one end of the row joins the two and carries
-# each port up out of the cell. The offsets below are those of the kit's
-# generators for hv MOS, rppd and cmim.
+# Drains and sources leave on Metal3 upwards from the middle of their Metal2
+# stripes, gates and bulk taps leave downwards, and both MIM plates and both
+# ends of a resistor with an even number of segments leave upwards. The
+# offsets below are those of the kit's generators for hv MOS, rppd and cmim.
 
 set export [dict create]
-set device_gap 1.0
 
 # supply and output nets get wide tracks and columns, with rows of cuts
 set wide_nets {vin vss vout}
@@ -83,17 +85,9 @@ proc stack {nets edge direction} {
     return [list $centres $edge]
 }
 
-proc columns_width {nets} {
-    set width 0.0
-    foreach net $nets {
-        set width [expr {$width + [wire_width $net] + 0.3}]
-    }
-    return $width
-}
-
-proc device_cell {block entry} {
+proc device_cell {row entry} {
     lassign $entry name kind sizes
-    set cell ${block}_$name
+    set cell ${row}_$name
     switch $kind {
         nmos - pmos {
             lassign $sizes width length fingers
@@ -106,6 +100,9 @@ proc device_cell {block entry} {
         cmim {
             lassign $sizes side
             device $cell cap_cmim [list w $side l $side doports 0]
+        }
+        divider {
+            return [list divider {*}$::extent(divider)]
         }
     }
     select top cell
@@ -191,14 +188,14 @@ proc device_terminals {entry x} {
             set head [expr {$length / 2.0 + 0.24}]
             set x0 [expr {$x - ($segments - 1) / 2.0 * $pitch}]
 
-            # series straps, alternately at the top and the bottom heads
+            # series straps, alternately at the bottom and the top heads
             for {set k 0} {$k < $segments - 1} {incr k} {
-                set yh [expr {$k % 2 ? -$head : $head}]
+                set yh [expr {$k % 2 ? $head : -$head}]
                 rect metal2 [expr {$x0 + $k * $pitch}] [expr {$yh - 0.15}] \
                     [expr {$x0 + ($k + 1) * $pitch}] [expr {$yh + 0.15}]
             }
             set last [expr {$x0 + ($segments - 1) * $pitch}]
-            set ends [list $end_a $x0 bottom $end_b $last [expr {($segments - 1) % 2 ? "bottom" : "top"}]]
+            set ends [list $end_a $x0 top $end_b $last [expr {($segments - 1) % 2 ? "top" : "bottom"}]]
             foreach {net xe side} $ends {
                 set yh [expr {$side eq "top" ? $head : -$head}]
                 set outward [expr {$side eq "top" ? 0.5 : -0.5}]
@@ -212,10 +209,19 @@ proc device_terminals {entry x} {
             lappend terminals [list $bulk $xb $yb bottom metal3]
         }
         cmim {
+            # the bottom plate leaves from its left margin, clear of the
+            # top plate's TopMetal1 strap
             lassign $sizes side
             lassign $nets top_plate bottom_plate
-            lappend terminals [list $top_plate $x [expr {$side / 2.0 - 1.0}] top topmetal1]
-            lappend terminals [list $bottom_plate $x [expr {-$side / 2.0}] bottom metal5]
+            set half [expr {$side / 2.0}]
+            lappend terminals [list $top_plate $x [expr {$half - 1.0}] top topmetal1]
+            lappend terminals [list $bottom_plate [expr {$x - $half}] $half top metal5]
+        }
+        divider {
+            foreach net {vout fb vss} side {top top bottom} {
+                lassign [dict get $::export divider,$net] xe ye layer
+                lappend terminals [list $net [expr {$x + $xe}] $ye $side $layer]
+            }
         }
     }
     return $terminals
@@ -224,14 +230,22 @@ proc device_terminals {entry x} {
 # vertical from a terminal to its track, on the terminal's own layer
 proc drop {terminal track_y} {
     lassign $terminal net x y side layer
+    set low [expr {min($y, $track_y)}]
+    set high [expr {max($y, $track_y)}]
     switch $layer {
+        metal1 {
+            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            via via1 $x $y 0.3
+            via via2 $x $y 0.3
+            rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+            via via3 $x $track_y 0.3
+        }
         metal3 {
-            rect metal3 [expr {$x - 0.15}] [expr {min($y, $track_y) - 0.15}] \
-                [expr {$x + 0.15}] [expr {max($y, $track_y) + 0.15}]
+            rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
             via via3 $x $track_y 0.3
         }
         metal5 {
-            rect metal5 [expr {$x - 0.5}] [expr {$track_y - 0.5}] [expr {$x + 0.5}] $y
+            rect metal5 [expr {$x - 0.5}] [expr {min($y, $track_y - 0.5)}] [expr {$x + 0.5}] [expr {max($y, $track_y + 0.5)}]
             via via4 $x $track_y 0.3
         }
         topmetal1 {
@@ -243,53 +257,43 @@ proc drop {terminal track_y} {
     }
 }
 
-# ports leave from columns at the row's right end, or at its left end
-proc column_nets {terminals ports} {
-    set sides [dict create]
-    foreach terminal $terminals {
-        lassign $terminal net x y side
-        dict set sides $net $side 1
-    }
-    set nets {}
-    foreach net [lsort [dict keys $sides]] {
-        if {$net in $ports || [dict size [dict get $sides $net]] == 2} {lappend nets $net}
-    }
-    return $nets
-}
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
 
-proc block {cell entries ports {columns right}} {
-    global device_gap export extent drawing
+# Rows are stacked upwards from the first, each device in its own guard ring.
+# Every net has one Metal4 track above a row and one below, as needed, and a
+# net with more than one track gets one Metal5 column that joins them all.
 
-    set cells {}
-    foreach entry $entries {
-        lappend cells [device_cell $cell $entry]
-    }
+set device_gap 1.0
+set row_gap    1.0
+set rows {}
 
-    load $cell
-    set cursor 0.0
-    if {$columns eq "left"} {
-        set drawing 0
-        set dry {}
-        foreach entry $entries {
-            lappend dry {*}[device_terminals $entry 0.0]
-        }
-        set drawing 1
-        set cursor [expr {[columns_width [column_nets $dry $ports]] + 1.0}]
-    }
+# high-impedance nets of the loop
+set loop_nets {fb drive zero gate boost mirror sense_p sense_n vref_soft gsink gsrc}
+
+proc row {name entries {start 0.0}} {
+    global device_gap drawing rows
+
+    set cursor $start
     set row_top 0.0
     set row_bottom 0.0
+    set placed {}
     set terminals {}
-    foreach entry $entries placed $cells {
-        lassign $placed device left bottom right top
+    foreach entry $entries {
+        lassign [device_cell $name $entry] cell left bottom right top
         set x [expr {$cursor - $left}]
-        place $device [lindex $entry 0] $x 0
+        lappend placed [list $entry $cell $x [expr {$x + $left}] $bottom [expr {$x + $right}] $top]
+        set drawing 0
         lappend terminals {*}[device_terminals $entry $x]
+        set drawing 1
         set cursor [expr {$x + $right + $device_gap}]
         set row_top [expr {max($row_top, $top)}]
         set row_bottom [expr {min($row_bottom, $bottom)}]
     }
 
-    # one track for each net and side, in order of first use
+    # one track for each net and side, in order of first use, with the
+    # loop's nets nearest the devices
     set top_nets {}
     set bottom_nets {}
     foreach terminal $terminals {
@@ -297,162 +301,49 @@ proc block {cell entries ports {columns right}} {
         set list ${side}_nets
         if {$net ni [set $list]} {lappend $list $net}
     }
-    set track [dict create]
-    lassign [stack $top_nets [expr {$row_top + 1.35}] 1] centres cell_top
-    dict for {net y} $centres {dict set track top,$net $y}
-    lassign [stack $bottom_nets [expr {$row_bottom - 1.35}] -1] centres cell_bottom
-    dict for {net y} $centres {dict set track bottom,$net $y}
+    foreach side {top bottom} {
+        set nets [set ${side}_nets]
+        set ${side}_nets [concat [lmap net $nets {expr {$net in $::loop_nets ? $net : [continue]}}] \
+                                 [lmap net $nets {expr {$net in $::loop_nets ? [continue] : $net}}]]
+    }
+    set tracks [dict create]
+    lassign [stack $top_nets [expr {$row_top + 1.35}] 1] centres edge_top
+    dict for {net y} $centres {dict set tracks top,$net $y}
+    lassign [stack $bottom_nets [expr {$row_bottom - 1.35}] -1] centres edge_bottom
+    dict for {net y} $centres {dict set tracks bottom,$net $y}
 
-    # columns at the row's end, for ports and for nets on both sides
-    set span [dict create]
-    foreach terminal $terminals {
-        lassign $terminal net x y side
-        drop $terminal [dict get $track $side,$net]
-        dict lappend span $side,$net $x
+    set y [expr {-$edge_bottom}]
+    if {[llength $rows]} {
+        set y [expr {[dict get [lindex $rows end] top] + $::row_gap - $edge_bottom}]
     }
-    set column_edge [expr {$columns eq "left" ? 0.3 : $cursor}]
-    foreach net [column_nets $terminals $ports] {
-        set width [wire_width $net]
-        set half [expr {$width / 2.0}]
-        set column_x [expr {$column_edge + $half}]
-        set sides [lmap side {bottom top} {expr {[dict exists $track $side,$net] ? $side : [continue]}}]
-        set low [dict get $track [lindex $sides 0],$net]
-        rect metal3 [expr {$column_x - $half}] [expr {$low - $half}] [expr {$column_x + $half}] $cell_top
-        foreach side $sides {
-            set y [dict get $track $side,$net]
-            rect via3 [expr {$column_x - $half}] [expr {$y - $half}] [expr {$column_x + $half}] [expr {$y + $half}]
-            dict lappend span $side,$net $column_x
-        }
-        dict set export $cell,$net [list $column_x $cell_top metal3 $width]
-        set column_edge [expr {$column_edge + $width + 0.3}]
-    }
-    set right_edge [expr {max($column_edge, $cursor - $device_gap)}]
-
-    foreach key [dict keys $span] {
-        set xs [lsort -real [dict get $span $key]]
-        set y [dict get $track $key]
-        set half [expr {[wire_width [lindex [split $key ,] 1]] / 2.0}]
-        set end [expr {max(0.3, $half)}]
-        rect metal4 [expr {[lindex $xs 0] - $end}] [expr {$y - $half}] [expr {[lindex $xs end] + $end}] [expr {$y + $half}]
-    }
-
-    set index 1
-    foreach net $ports {
-        lassign [dict get $export $cell,$net] x y
-        pin $net metal3 $x [expr {$y - 0.3}] $index
-        incr index
-    }
-    set extent($cell) [list 0 $cell_bottom $right_edge $cell_top]
-    save $cell
+    lappend rows [dict create name $name y $y placed $placed terminals $terminals \
+        tracks $tracks top [expr {$y + $edge_top}] bottom [expr {$y + $edge_bottom}]]
 }
 
-# -----------------------------------------------------------------------------
-# Error amplifier
-# -----------------------------------------------------------------------------
+# cost of a column at x: the track length it adds outside the terminals
+proc column_cost {x spans} {
+    set cost 0.0
+    foreach span $spans {
+        lassign $span y low high
+        set cost [expr {$cost + max(0.0, $low - $x) + max(0.0, $x - $high)}]
+    }
+    return $cost
+}
 
-# MOS sizes are finger width, length and fingers (the netlist's ng times m);
-# rppd sizes are width, segment length and segments in series; a MIM is square.
-# The mirror MN1 and MN2 is one interdigitated device, ABBA in fingers of
-# 1 um with a shorted dummy at each end.
-#   name  kind  sizes            nets
-block error_amp {
-    {MB    pmos {2 2 5}        {ibias_amp ibias_amp vin vin}}
-    {MZF   pmos {2 2 1}        {zbias ibias_amp vin vin}}
-    {MCF   pmos {2 2 2}        {clamp_top ibias_amp vin vin}}
-    {MCR   nmos {0.3 2 1}      {clamp_top clamp_top vss vss}}
-    {MCS   nmos {0.3 2 1}      {clamp_gate clamp_top vss vss}}
-    {MCLD  pmos {2 0.45 1}     {clamp_gate clamp_gate clamp_top clamp_top}}
-    {MT1   pmos {2 2 1}        {tail1 ibias_amp vin vin}}
-    {MT2   pmos {2 2 1}        {tail2 ibias_amp vin vin}}
-    {MN    nmos {1 4 6}        {{mirror mirror vss drive vss mirror mirror}
-                                 {mirror mirror mirror mirror mirror mirror} vss}}
-    {CC    cmim {39}           {vin mirror}}
-    {RDEG  rppd {0.5 50.9 13}  {tail1 tail2 vss}}
-    {MS1   nmos {2 0.45 1}     {vref amp_en vref_ramp vss}}
-    {RSS   rppd {0.5 48.65 4}  {vref_ramp vref_soft vss}}
-    {CSS   cmim {58}           {vref_soft vss}}
-    {M1    pmos {20 2 1}       {mirror vref_soft tail1 tail1}}
-    {M2    pmos {20 2 1}       {drive fb tail2 tail2}}
-    {MS2   nmos {2 0.45 1}     {vref_soft amp_en_b fb vss}}
-    {MS3   nmos {2 0.45 1}     {drive amp_en_b preset vss}}
-    {MCL   pmos {2 0.45 1}     {vss clamp_gate drive drive}}
-    {CZ    cmim {37}           {drive zero}}
-    {MZ    nmos {1 2 1}        {zero zbias gate vss}}
-    {MZD   nmos {10 2 1}       {zbias zbias gate vss}}
-    {MRP   pmos {2 0.4 1}      {zbias gate vin vin}}
-    {RZ    rppd {0.5 48.65 12} {zero gate vss}}
-} {vin vss vref fb vref_soft drive zero gate preset ibias_amp amp_en amp_en_b}
-
-# -----------------------------------------------------------------------------
-# Gate buffer
-# -----------------------------------------------------------------------------
-
-block gate_buffer {
-    {MPR    nmos {10 0.45 1}    {preset preset vss vss}}
-    {MPS    pmos {2 2 5}        {preset ibias_buf vin vin}}
-    {MDS    pmos {10 0.4 1}     {gate gate vin vin}}
-    {MPU    pmos {10 0.4 1}     {gate amp_en vin vin}}
-    {MF     pmos {2 2 10}       {gate ibias_buf vin vin}}
-    {MD     nmos {10 0.45 4}    {gate drive source vss}}
-    {MSW1   pmos {10 0.45 1}    {drive block boost_out vin}}
-    {MURO   nmos {2 0.45 1}     {drive unwind_return vss vss}}
-    {MRO    nmos {4 0.45 1}     {zero return vss vss}}
-    {MUZ    pmos {2 0.45 1}     {zero unwind vin vin}}
-    {MCA    pmos {4 0.45 1}     {open fb gate_tail gate_tail}}
-    {MCB    pmos {4.8 0.45 1}   {gate_mirror vref_soft gate_tail gate_tail}}
-    {MCT    pmos {2 2 6}        {gate_tail ibias_buf vin vin}}
-    {MNA    nmos {2 0.45 1}     {open gate_mirror vss vss}}
-    {MNB    nmos {2 0.45 1}     {gate_mirror gate_mirror vss vss}}
-    {MGA    pmos {4 0.45 1}     {over_open vref_soft over_gate_tail over_gate_tail}}
-    {MGB    pmos {4.8 0.45 1}   {over_gate_mirror fb over_gate_tail over_gate_tail}}
-    {MGT    pmos {2 2 6}        {over_gate_tail ibias_buf vin vin}}
-    {MGNA   nmos {2 0.45 1}     {over_open over_gate_mirror vss vss}}
-    {MGNB   nmos {2 0.45 1}     {over_gate_mirror over_gate_mirror vss vss}}
-    {MOA    pmos {36 0.45 1}    {over_mirror fb over_tail over_tail}}
-    {MOB    pmos {30 0.45 1}    {shunt vref_soft over_tail over_tail}}
-    {MOT    pmos {2 2 8}        {over_tail ibias_buf vin vin}}
-    {MONA   nmos {2 1 1}        {over_mirror over_mirror vss vss}}
-    {MONB   nmos {2 1 1}        {shunt over_mirror vss vss}}
-    {CD     cmim {37}           {vout detect}}
-    {CR     cmim {37}           {vout rise}}
-    {MSH    nmos {20 0.45 20}   {vout shunt vss vss}}
-    {MSOFF  nmos {2 0.45 1}     {shunt amp_en_b vss vss}}
-    {MSD    nmos {1 0.45 1}     {shunt shunt vss vss}}
-    {MSWR   pmos {10 0.45 1}    {shunt allow_b rise_feed vin}}
-    {MB     pmos {2 2 5}        {ibias_buf ibias_buf vin vin}}
-    {MR     pmos {2 2 5}        {limit_ref ibias_buf vin vin}}
-    {MLD    nmos {1 0.45 15}    {limit_ref limit_ref vss vss}}
-    {MDC    nmos {4 0.45 1}     {boost detect_bias detect vss}}
-    {MDI    nmos {1 0.45 5}     {detect limit_ref vss vss}}
-    {MDB    nmos {2 0.45 1}     {detect_bias detect vss vss}}
-    {MDL    pmos {2 2 1}        {detect_bias ibias_buf vin vin}}
-    {MIP    pmos {1 1 1}        {block open vin vin}}
-    {MIN    nmos {3 0.45 1}     {block open vss vss}}
-    {MPT    pmos {2 2 2}        {boost ibias_buf vin vin}}
-    {MPD    pmos {1 0.45 1}     {boost boost vin vin}}
-    {MPO    pmos {1 0.45 8}     {boost_out boost vin vin}}
-    {MPO2   pmos {1 0.45 8}     {return_out boost vin vin}}
-    {MSW2   pmos {10 0.45 1}    {return block return_out vin}}
-    {MRD    nmos {4 0.45 1}     {return return vss vss}}
-    {MGIP   pmos {1 1 1}        {allow_b over_open vin vin}}
-    {MGIN   nmos {3 0.45 1}     {allow_b over_open vss vss}}
-    {MRI    pmos {2 2 1}        {rise ibias_buf vin vin}}
-    {MRC    pmos {4 0.45 1}     {rise_out limit_ref rise rise}}
-    {MRCD   nmos {2 0.45 1}     {rise_out rise_out vss vss}}
-    {MRM    nmos {2 0.45 4}     {rise_pull rise_out vss vss}}
-    {MPRT   pmos {2 2 5}        {rise_pull ibias_buf vin vin}}
-    {MPRD   pmos {2 0.45 1}     {rise_pull rise_pull vin vin}}
-    {MPRO   pmos {2 0.45 8}     {rise_feed rise_pull vin vin}}
-    {RUF    rppd {0.5 38.9 1}   {shunt unwind_gate vss}}
-    {CUF    cmim {26}           {unwind_gate vss}}
-    {MUN    nmos {1 2 1}        {unwind unwind_gate vss vss}}
-    {MUT    pmos {0.5 10 1}     {unwind ibias_buf vin vin}}
-    {MUD    pmos {2 0.45 1}     {unwind unwind vin vin}}
-    {MUR    pmos {2 0.45 1}     {unwind_return unwind vin vin}}
-    {MURD   nmos {2 0.45 1}     {unwind_return unwind_return vss vss}}
-    {MSW    nmos {10 0.45 10}   {source full_drive vss vss}}
-    {ML     nmos {1 0.45 520}   {source limit_ref vss vss}}
-} {vin vss vout gate drive zero preset fb vref_soft ibias_buf amp_en amp_en_b full_drive} left
+# a column keeps clear of other columns and of MIMs and their Metal5 straps;
+# a MIM's bottom plate is a wide Metal5 line, and wants 0.6 um beside it (M5.f)
+proc column_clear {x half low high} {
+    foreach item $::columns {
+        lassign $item other_x other_half other_low other_high
+        if {$low < $other_high + 0.5 && $other_low < $high + 0.5
+                && abs($x - $other_x) < $half + $other_half + 0.4} {return 0}
+    }
+    foreach item $::keep_clear {
+        lassign $item x1 y1 x2 y2
+        if {$low < $y2 + 0.7 && $y1 < $high + 0.7 && $x + $half + 0.7 > $x1 && $x - $half - 0.7 < $x2} {return 0}
+    }
+    return 1
+}
 
 # -----------------------------------------------------------------------------
 # Divider: 14 rppd units in one row, dummies at both ends
@@ -548,78 +439,215 @@ dict set export divider,vss  [list -11.0 0.0 metal1 0.3]
 set extent(divider) {-11.6 -23.0 22.0 26.6}
 
 # -----------------------------------------------------------------------------
-# Core: the three blocks in a row, joined on Metal4 tracks above them
+# Device tables
 # -----------------------------------------------------------------------------
 
-# The amplifier's ports leave at its right end and the buffer's at its left
-# end, with the divider between them, to keep the shared nets short.
+# MOS sizes are finger width, length and fingers (the netlist's ng times m);
+# rppd sizes are width, segment length and segments in series; a MIM is square.
+# Each row holds devices of about one height, to keep the drops short, and a
+# row can start further right to sit over the passives that it connects to.
+#   name  kind  sizes            nets
+row passives {
+    {CSS   cmim    {58}            {vref_soft vss}}
+    {RSS   rppd    {0.5 48.65 4}   {vref_soft vref_ramp vss}}
+    {DIV   divider {}              {}}
+    {RZ    rppd    {0.5 36.5 2}    {gate zero vss}}
+    {CZ    cmim    {21}            {drive zero}}
+    {RBP   rppd    {0.5 40.5 12}   {bias_p sense_p vss}}
+    {CSP   cmim    {40}            {vout sense_p}}
+    {RBN   rppd    {0.5 40.5 6}    {bias_n sense_n vss}}
+    {CSN   cmim    {40}            {vout sense_n}}
+}
+
+# The input pair M1 (A) and M2 (B) is one device, AABBBBAA in fingers of
+# 10 um around the common tail, with a dummy on boost at each end.
+row amplifier {
+    {MBA   pmos {2 2 5}        {ibias_amp ibias_amp vin vin}}
+    {MZF   pmos {2 2 1}        {zbias ibias_amp vin vin}}
+    {MCF   pmos {2 2 2}        {clamp_top ibias_amp vin vin}}
+    {MCR   nmos {0.3 2 1}      {clamp_top clamp_top vss vss}}
+    {MCS   nmos {0.3 2 1}      {clamp_gate clamp_top vss vss}}
+    {MCLD  pmos {2 0.45 1}     {clamp_gate clamp_gate clamp_top clamp_top}}
+    {MS1   nmos {2 0.45 1}     {vref amp_en vref_ramp vss}}
+    {MTS   pmos {2 2 1}        {soft_tail ibias_buf vin vin}}
+    {MTSW  pmos {1 0.45 1}     {boost full_drive soft_tail vin}}
+    {MT    pmos {4 2 1}        {boost ibias_amp vin vin}}
+    {MS2   nmos {2 0.45 1}     {vref_soft amp_en_b fb vss}}
+    {M12   pmos {10 2 10}      {{boost boost mirror boost drive boost drive boost mirror boost boost}
+                                 {boost vref_soft vref_soft fb fb fb fb vref_soft vref_soft boost} boost}}
+    {MS3   nmos {2 0.45 1}     {drive amp_en_b preset vss}}
+    {MCL   pmos {2 0.45 1}     {vss clamp_gate drive drive}}
+    {MPR   nmos {10 0.45 1}    {preset preset vss vss}}
+    {MZ    nmos {8 2 1}        {zero zbias gate vss}}
+    {MZD   nmos {10 2 1}       {zbias zbias gate vss}}
+    {MRP   pmos {2 0.4 1}      {zbias gate vin vin}}
+    {MD    nmos {15 0.45 4}    {source drive gate vss}}
+    {MDS   pmos {7 0.4 1}      {gate gate vin vin}}
+    {MPU   pmos {10 0.4 1}     {gate amp_en vin vin}}
+}
+
+# The mirror MN1 (A) and MN2 (B) is ABBA in fingers of 2 um, with a shorted
+# dummy at each end.
+row sink {
+    {MN12  nmos {2 8 6}        {{mirror mirror vss drive vss mirror mirror}
+                                 {mirror mirror mirror mirror mirror mirror} vss}}
+    {MF    pmos {2 2 10}       {vin ibias_buf gate vin}}
+    {MRG   pmos {1 5 1}        {bias_p gate vin vin}}
+    {MGS   nmos {2 0.5 12}     {vss gsink gate vss}}
+    {MGD   nmos {2 0.5 2}      {gsink gsink vss vss}}
+    {MAP   pmos {4 0.5 3}      {boost sense_p vin vin}}
+    {MGP   pmos {4 0.5 24}     {gsink sense_p vin vin}}
+    {MBP2  pmos {4 0.5 20}     {bias_p bias_p vin vin}}
+    {MBPE  nmos {1 0.45 1}     {bias_p full_drive fast_on_p vss}}
+    {MBP1  nmos {1 0.45 3}     {fast_on_p limit_ref vss vss}}
+} 64.0
+
+row source {
+    {MB    pmos {2 2 5}        {ibias_buf ibias_buf vin vin}}
+    {MR    pmos {2 2 5}        {limit_ref ibias_buf vin vin}}
+    {MLD   nmos {1 0.45 15}    {limit_ref limit_ref vss vss}}
+    {MPS   pmos {2 2 5}        {preset ibias_buf vin vin}}
+    {MBNE  pmos {1 0.45 1}     {bias_n full_drive_b fast_on_n vin}}
+    {MBN1  pmos {2 2 1}        {fast_on_n ibias_buf vin vin}}
+    {MAD   pmos {4 0.5 1}      {tail_n tail_n vin vin}}
+    {MAM   pmos {4 0.5 1}      {boost tail_n vin vin}}
+    {MUS   pmos {4 0.4 16}     {vin gsrc gate vin}}
+    {MUD   pmos {4 0.4 2}      {gsrc gsrc vin vin}}
+    {MUN   nmos {2 0.5 50}     {vss sense_n gsrc vss}}
+    {MAN   nmos {2 0.5 3}      {tail_n sense_n vss vss}}
+    {MBN2  nmos {2 0.5 10}     {bias_n bias_n vss vss}}
+    {MRND  nmos {2 1 1}        {replica_n replica_n vss vss}}
+    {MRNS  nmos {2 1 1}        {bias_n replica_n vss vss}}
+} 36.0
+
+# ML (m=520) in three parallel devices
+row limit {
+    {ML1   nmos {1 0.45 82}    {source limit_ref vss vss}}
+    {MRN   pmos {1 100 1}      {replica_n gate vin vin}}
+    {MSW   nmos {10 0.45 10}   {source full_drive vss vss}}
+}
+
+row limit_more {
+    {ML2   nmos {1 0.45 275}   {source limit_ref vss vss}}
+}
+
+row limit_rest {
+    {ML3   nmos {1 0.45 163}   {source limit_ref vss vss}}
+}
+
+# -----------------------------------------------------------------------------
+# Core: tracks and columns
+# -----------------------------------------------------------------------------
 
 set core_ports {vin vss vref vout gate ibias_amp ibias_buf amp_en amp_en_b full_drive full_drive_b}
-set block_gap 10.0
 
-# rise from a block's port to a core track
-proc rise {x y layer width track_y track_width} {
-    set half [expr {$width / 2.0}]
-    set cut [list [expr {$x - $half}] [expr {$track_y - $track_width / 2.0}] \
-                  [expr {$x + $half}] [expr {$track_y + $track_width / 2.0}]]
-    switch $layer {
-        metal1 {
-            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-            via via1 $x $y 0.3
-            via via2 $x $y 0.3
-            rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$track_y + $half}]
-            rect via3 {*}$cut
+# track spans {y low high} of each net, and the places a column must avoid
+set spans [dict create]
+set keep_clear {}
+foreach row $rows {
+    set y0 [dict get $row y]
+    set xs [dict create]
+    foreach terminal [dict get $row terminals] {
+        lassign $terminal net x y side layer
+        dict lappend xs $side,$net $x
+        if {$layer in {metal5 topmetal1}} {
+            set track_y [dict get $row tracks $side,$net]
+            lappend keep_clear [list [expr {$x - 0.9}] [expr {$y0 + min($y, $track_y) - 0.9}] \
+                [expr {$x + 0.9}] [expr {$y0 + max($y, $track_y) + 0.9}]]
         }
-        metal3 {
-            rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$track_y + $half}]
-            rect via3 {*}$cut
-        }
-        metal5 {
-            rect metal5 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$track_y + 0.5}]
-            via via4 $x $track_y 0.3
+    }
+    dict for {key list} $xs {
+        lassign [split $key ,] side net
+        set list [lsort -real $list]
+        dict lappend spans $net [list [expr {$y0 + [dict get $row tracks $key]}] [lindex $list 0] [lindex $list end]]
+    }
+    foreach item [dict get $row placed] {
+        lassign $item entry cell x left bottom right top
+        if {[lindex $entry 1] in {cmim divider}} {
+            lappend keep_clear [list $left [expr {$y0 + $bottom}] $right [expr {$y0 + $top}]]
         }
     }
 }
+
+# one column for each net with two tracks or more, loop nets first, each
+# where it adds the least track and is clear of the others
+set columns {}
+set column_x [dict create]
+set order $loop_nets
+foreach net [dict keys $spans] {
+    if {$net ni $order} {lappend order $net}
+}
+foreach net $order {
+    set net_spans [dict get $spans $net]
+    if {[llength $net_spans] < 2} continue
+    set half [expr {[wire_width $net] / 2.0}]
+    set ys [lsort -real [lmap span $net_spans {lindex $span 0}]]
+    set low [expr {[lindex $ys 0] - max(0.3, $half)}]
+    set high [expr {[lindex $ys end] + max(0.3, $half)}]
+    set left [tcl::mathfunc::min {*}[lmap span $net_spans {lindex $span 1}]]
+    set right [tcl::mathfunc::max {*}[lmap span $net_spans {lindex $span 2}]]
+    set middle [expr {($left + $right) / 2.0}]
+    set candidates {}
+    for {set x [expr {$left - 40.0}]} {$x <= $right + 40.0} {set x [expr {$x + 0.2}]} {
+        lappend candidates [list $x [expr {[column_cost $x $net_spans] + 0.001 * abs($x - $middle)}]]
+    }
+    set x {}
+    foreach candidate [lsort -real -index 1 $candidates] {
+        if {[column_clear [lindex $candidate 0] $half $low $high]} {
+            set x [snap [lindex $candidate 0]]
+            break
+        }
+    }
+    if {$x eq {}} {error "no room for the $net column"}
+    lappend columns [list $x $half $low $high]
+    dict set column_x $net $x
+}
+
+# -----------------------------------------------------------------------------
+# Core: drawing
+# -----------------------------------------------------------------------------
 
 load core
-set cursor 0.0
-set core_top 0.0
-set offset [dict create]
-foreach cell {error_amp divider gate_buffer} instance {amplifier divider buffer} {
-    lassign $extent($cell) left bottom right top
-    set x [expr {$cursor - $left}]
-    place $cell $instance $x 0
-    dict set offset $cell $x
-    set cursor [expr {$x + $right + $block_gap}]
-    set core_top [expr {max($core_top, $top)}]
-}
-
-# one track for each net that leaves a block, ports first
-set nets $core_ports
-foreach key [dict keys $export] {
-    lassign [split $key ,] cell net
-    if {$net ni $nets} {lappend nets $net}
-}
-lassign [stack $nets [expr {$core_top + 1.35}] 1] span
-dict for {net track_y} $span {
-    set track_width [wire_width $net]
-    set xs {-1.0}
-    foreach cell {error_amp gate_buffer divider} {
-        if {![dict exists $export $cell,$net]} continue
-        lassign [dict get $export $cell,$net] x y layer width
-        set x [expr {$x + [dict get $offset $cell]}]
-        rise $x $y $layer $width $track_y $track_width
-        lappend xs $x
+foreach row $rows {
+    set row_y [dict get $row y]
+    foreach item [dict get $row placed] {
+        lassign $item entry cell x
+        place $cell $cell $x 0
+        device_terminals $entry $x
     }
-    set xs [lsort -real $xs]
-    set half [expr {$track_width / 2.0}]
-    set end [expr {max(0.3, $half)}]
-    rect metal4 [expr {[lindex $xs 0] - $end}] [expr {$track_y - $half}] [expr {[lindex $xs end] + $end}] [expr {$track_y + $half}]
+    set xs [dict create]
+    foreach terminal [dict get $row terminals] {
+        lassign $terminal net x y side
+        drop $terminal [dict get $row tracks $side,$net]
+        dict lappend xs $side,$net $x
+    }
+    dict for {key list} $xs {
+        set net [lindex [split $key ,] 1]
+        if {[dict exists $column_x $net]} {lappend list [dict get $column_x $net]}
+        set list [lsort -real $list]
+        set y [dict get $row tracks $key]
+        set half [expr {[wire_width $net] / 2.0}]
+        set end [expr {max(0.3, $half)}]
+        rect metal4 [expr {[lindex $list 0] - $end}] [expr {$y - $half}] [expr {[lindex $list end] + $end}] [expr {$y + $half}]
+    }
+}
+set row_y 0.0
+
+foreach item $columns net [dict keys $column_x] {
+    lassign $item x half low high
+    rect metal5 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    foreach span [dict get $spans $net] {
+        set y [lindex $span 0]
+        rect via4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
 }
 
+# ports on the left end of each port net's lowest track
 set index 1
 foreach net $core_ports {
-    pin $net metal4 -1.0 [dict get $span $net] $index
+    set span [lindex [lsort -real -index 0 [dict get $spans $net]] 0]
+    lassign $span y left
+    pin $net metal4 $left $y $index
     incr index
 }
 save core

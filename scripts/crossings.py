@@ -47,7 +47,7 @@ def run(corner, bench, extra):
 def main():
     corners = tomllib.loads(Path(CONFIG).read_text())["corner"]
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    report = [f"Crossings: {CONFIG}, nominal devices (no mismatch), schematic netlists", ""]
+    report = [f"Crossings: {CONFIG}, nominal devices (no mismatch), the netlists of signoff/ldo.toml (the core extracted)", ""]
     failed = 0
 
     for corner in corners:

@@ -19,7 +19,8 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from ledro import loopgain
 
-RUNS = "build/signoff/ldo/spec"
+# the sign-off run to plot; another run folder may be named in PLOT_RUNS
+RUNS = os.environ.get("PLOT_RUNS", "build/signoff/ldo/spec")
 OUT = "doc/img"
 SIZE = (6.4, 4.0)
 DPI = 80
@@ -62,7 +63,7 @@ def loop_gain_plot():
     lower.legend(fontsize=8)
     for axis in (upper, lower):
         axis.grid(True, which="both", linewidth=0.3)
-    stamp(figure, "bench stability, typical, schematic")
+    stamp(figure, "bench stability, typical, core extracted")
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "loop_gain.png"), dpi=DPI)
 
@@ -81,7 +82,7 @@ def load_step_plot():
     lower.set_xlabel("time (us)")
     for axis in (upper, lower):
         axis.grid(True, linewidth=0.3)
-    stamp(figure, "bench load_step, typical, schematic")
+    stamp(figure, "bench load_step, typical, core extracted")
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "load_step.png"), dpi=DPI)
 
@@ -98,7 +99,7 @@ def function_plot():
     lower.set_xlabel("time (us)")
     for axis in (upper, middle, lower):
         axis.grid(True, linewidth=0.3)
-    stamp(figure, "bench function, typical, schematic")
+    stamp(figure, "bench function, typical, core extracted")
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "function.png"), dpi=DPI)
 

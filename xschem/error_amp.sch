@@ -16,9 +16,10 @@ C {devices/iopin.sym} -640 -60 2 0 {name=p6 lab=drive}
 C {devices/iopin.sym} -640 -20 2 0 {name=p7 lab=zero}
 C {devices/iopin.sym} -640 20 2 0 {name=p8 lab=gate}
 C {devices/iopin.sym} -640 60 2 0 {name=p9 lab=preset}
-C {devices/iopin.sym} -640 100 2 0 {name=p10 lab=ibias_amp}
-C {devices/iopin.sym} -640 140 2 0 {name=p11 lab=amp_en}
-C {devices/iopin.sym} -640 180 2 0 {name=p12 lab=amp_en_b}
+C {devices/iopin.sym} -640 100 2 0 {name=p13 lab=boost}
+C {devices/iopin.sym} -640 140 2 0 {name=p10 lab=ibias_amp}
+C {devices/iopin.sym} -640 180 2 0 {name=p11 lab=amp_en}
+C {devices/iopin.sym} -640 220 2 0 {name=p12 lab=amp_en_b}
 N -200 -300 530 -300 {lab=vin}
 N -200 140 640 140 {lab=vss}
 N -100 -250 -100 -300 {lab=vin}
@@ -29,22 +30,18 @@ N -100 -160 -160 -160 {lab=ibias_amp}
 N -160 -160 -160 -220 {lab=ibias_amp}
 N -160 -220 -140 -220 {lab=ibias_amp}
 N -160 -160 -200 -160 {lab=ibias_amp}
-N 200 -250 200 -300 {lab=vin}
-N 500 -250 500 -300 {lab=vin}
-N 200 -220 170 -220 {lab=vin}
-N 170 -220 170 -300 {lab=vin}
-N 500 -220 530 -220 {lab=vin}
-N 530 -220 530 -300 {lab=vin}
-N 240 -220 460 -220 {lab=ibias_amp}
-N 350 -220 350 -260 {lab=ibias_amp}
-N 200 -190 200 -130 {lab=tail1}
-N 500 -190 500 -130 {lab=tail2}
-N 200 -100 230 -100 {lab=tail1}
-N 230 -100 230 -160 {lab=tail1}
-N 500 -100 470 -100 {lab=tail2}
-N 470 -100 470 -160 {lab=tail2}
-N 200 -160 320 -160 {lab=tail1}
-N 380 -160 500 -160 {lab=tail2}
+N 200 -100 230 -100 {lab=boost}
+N 230 -100 230 -160 {lab=boost}
+N 500 -100 470 -100 {lab=boost}
+N 470 -100 470 -160 {lab=boost}
+N 200 -160 200 -130 {lab=boost}
+N 500 -160 500 -130 {lab=boost}
+N 200 -160 500 -160 {lab=boost}
+N 350 -190 350 -160 {lab=boost}
+N 350 -250 350 -300 {lab=vin}
+N 350 -220 380 -220 {lab=vin}
+N 380 -220 380 -300 {lab=vin}
+N 310 -220 270 -220 {lab=ibias_amp}
 N 160 -100 120 -100 {lab=vref_soft}
 N 540 -100 580 -100 {lab=fb}
 N 200 -70 200 30 {lab=mirror}
@@ -61,8 +58,6 @@ N 530 60 530 140 {lab=vss}
 N 500 -20 680 -20 {lab=drive}
 N 640 -20 640 0 {lab=drive}
 N 640 60 640 140 {lab=vss}
-N 60 30 200 30 {lab=mirror}
-N 60 -30 60 -300 {lab=vin}
 N 1240 -300 1530 -300 {lab=vin}
 N 900 -200 900 -240 {lab=drive}
 N 900 -240 860 -240 {lab=drive}
@@ -166,73 +161,54 @@ spiceprefix=X
 T {10 uA floor diode,
 2 uA a unit} -250 -260 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} -200 -160 0 0 {name=l3 sig_type=std_logic lab=ibias_amp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -220 0 1 {name=MT1
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 -220 0 0 {name=MT
 l=2u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {2 uA tail} 70 -250 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -220 0 0 {name=MT2
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {2 uA tail} 540 -250 0 0 0.2 0.2 {layer=8}
-C {devices/lab_pin.sym} 350 -260 0 0 {name=l4 sig_type=std_logic lab=ibias_amp}
+T {4 uA floor of the
+adaptive tail} 390 -260 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 270 -220 0 0 {name=l4 sig_type=std_logic lab=ibias_amp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 -100 0 0 {name=M1
 l=2u
-w=20u
+w=40u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {40 um2 for 1.5 mV
-offset sigma, body
-on its source
+T {80 um2 sets the
+offset, no degeneration,
+body on the tail
 for headroom} 250 -125 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -100 0 1 {name=M2
 l=2u
-w=20u
+w=40u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 T {matched to M1} 560 -60 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 350 -160 3 0 {name=RDEG
-w=0.5u
-l=661.7u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-T {340 kOhm: Gm near 5 uS} 290 -150 0 0 0.2 0.2 {layer=8}
-C {devices/lab_wire.sym} 260 -160 0 0 {name=l5 sig_type=std_logic lab=tail1}
-C {devices/lab_wire.sym} 440 -160 0 0 {name=l6 sig_type=std_logic lab=tail2}
+C {devices/lab_wire.sym} 420 -160 0 0 {name=l5 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 120 -100 0 0 {name=l7 sig_type=std_logic lab=vref_soft}
 C {devices/lab_pin.sym} 580 -100 2 0 {name=l8 sig_type=std_logic lab=fb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 60 0 1 {name=MN1
-l=4u
-w=2u
+l=8u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {long L for
-output resistance} 230 80 0 0 0.2 0.2 {layer=8}
+T {32 um2, below
+the pair's offset} 230 80 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 60 0 0 {name=MN2
-l=4u
-w=2u
+l=8u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -243,40 +219,31 @@ C {devices/lab_wire.sym} 280 0 0 0 {name=l9 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 680 -20 2 0 {name=l10 sig_type=std_logic lab=drive}
 C {sg13g2_pr/cap_cpara.sym} 640 30 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 T {drive route} 650 20 0 0 0.2 0.2 {layer=8}
-T {supply feed-forward} -150 -50 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 60 0 0 0 {name=CC
-model=cap_cmim
-w=39u
-l=39u
-m=1
-spiceprefix=X}
-T {1.1 CZ: cancels
-its ripple current} -110 0 0 0 0.2 0.2 {layer=8}
 T {PI network and zero element} 860 -380 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1240 -300 0 0 {name=l11 sig_type=std_logic lab=vin}
 C {sg13g2_pr/cap_cmim.sym} 900 -170 0 0 {name=CZ
 model=cap_cmim
-w=37u
-l=37u
+w=21u
+l=21u
 m=1
 spiceprefix=X}
-T {2 pF integrator} 760 -180 0 0 0.2 0.2 {layer=8}
+T {0.66 pF integrator} 760 -180 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 860 -240 0 0 {name=l12 sig_type=std_logic lab=drive}
 C {sg13g2_pr/rppd.sym} 900 -60 0 0 {name=RZ
 w=0.5u
-l=583.8u
+l=73u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {300 kOhm: zero
+T {38 kOhm: zero
 at light load} 760 -60 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 860 -120 0 0 {name=l13 sig_type=std_logic lab=zero}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -60 0 1 {name=MZ
 l=2u
-w=1u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos

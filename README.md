@@ -20,7 +20,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
    +---------+   +-----------+    +--------------+       +-----------+
    |  bias   |-->|   error   |--->|    gate      |--gate-|   pass    |
    |  cell   |-->| amplifier |    |    buffer    |       |  device   |
-   +---------+   +-----------+    | droop boost  |       +-----------+
+   +---------+   +-----------+    |  fast path   |       +-----------+
         ^          ^   ^   ^      +--------------+             | pass
         |   vref --+   |   +-- pass replica (zero element)     x cut
         |  (ramped)    +--- fb --- divider (compensated) ------+-- vout
@@ -34,90 +34,101 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The table below gives each row of the specification and of the project's
-own review with its worst figure at the three corners. Every figure is from
-the schematic, from `signoff run signoff/ldo.toml` as `.ci/run` ran it on a
-clean clone of this release (commit ff187e1). Corners are typical (tt,
-1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). Rows with
-mismatch samples give the worst sample, or the 3-sigma bound where the row
-is statistical; the figure of function_corners at slow is 0 because that
-run judges no instant (pending row function_coverage). The rows of the
-model, the sequencer's bench and its flow have nothing to measure yet.
+own review with its worst figure at each corner, on the regulation core as
+extracted from its layout and the other blocks as schematics. The column Run
+names the run: CI is the clean-clone CI run of commit e380b69, which was
+stopped before the wake-up runs at the ends of the reference's impedance
+range, the edge parts' wake-up and function_release at slow and fast; sim
+is a `signoff sim` run of that bench at that corner on commit ef3ff9e, which
+differs from e380b69 only in the sign-off option cshunt (design notes 3.14)
+and in the wake-up edge bench (run folders under /tmp/runs3 and /tmp/runs4,
+not kept; where both ran load_step, stability at fast and psrr, their
+figures agree to the digits shown). Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V,
+-20 C) and fast (ff, 2.0 V, 105 C). Rows with mismatch samples give the
+worst sample, or the 3-sigma bound where the row is statistical. A row whose
+bench was not in these runs is marked so; the final CI run of this release
+judges every row, and signoff/pending lists what it found unmet.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| vout_accuracy | at most 3 % | 2.032 | 1.656 | 2.262 | met |
-| vout_accuracy_range | at most 3 % | 0.793 | 0.8502 | 1.048 | met |
-| function_typical | at most 3 % | 1.143 |  |  | met |
-| function_corners | at most 3 % | 1.143 | 0 | 1.988 | met |
-| phase_margin | at least 45 deg | 50.94 | 60.25 | 67.56 | met |
-| bias_startup | at most 1 us | 0.2168 | 0.267 | 0.1819 | met |
-| undershoot | at most 150 mV | 150 | 199.4 | 185.3 | pending |
-| wakeup_time | at most 5 us | 4.158 | 5.527 | 3.335 | pending |
-| wakeup_overshoot | at most 1.32 V | 1.226 | 1.225 | 1.442 | pending |
-| psrr | at least 40 dB | 45.25 | 34.96 | 50.41 | pending |
-| quiescent_current | at most 400 uA | 266.9 |  |  | met |
-| powerdown_current | at most 2 uA |  |  | 1.528 | met |
-| output_noise | at most 80 uV | 272.9 | 187.3 | 312.9 | missed, gates nothing |
-| wakeup_time_load_ends | at most 5 us |  |  |  | pending (a run gave no value) |
-| wakeup_overshoot_load_ends | at most 1.32 V |  |  |  | pending (a run gave no value) |
-| rewake_time | at most 5 us | 3.427 | 3.932 | 3.98 | met |
-| rewake_overshoot | at most 1.32 V | 1.211 | 1.205 | 1.243 | met |
-| phase_margin_mid_load | at least 45 deg | 59.28 | 65.05 | 62.25 | met |
-| step_overshoot | at most 1.32 V | 1.411 | 1.204 | 1.518 | pending |
-| release_recovery | at most 2 us | 0.3383 | 0.3723 | 0.5407 | met |
-| boost_trip | at most 20 ns | 9.389 | 13.26 | 10.29 | met |
-| release_dip | at least 1.164 V | 1.201 | 1.185 | 1.168 | met |
-| release_overshoot | at most 1.32 V | 1.32 | 1.407 | 1.346 | pending |
-| ramp_overshoot | at most 1.32 V | 1.383 | 1.208 | 1.496 | pending |
-| ramp_dip | at least 1.05 V | 1.084 | 1.028 | 1.037 | pending |
-| ramp_overshoot_step | at most 1.32 V | 1.273 | 1.247 | 1.429 | pending |
-| ramp_dip_step | at least 1.05 V | 1.145 | 1.147 | 1.102 | met |
-| function_step_error | at most 3 % | 0.2193 | 0.9321 | 1.311 | met |
-| ramp_overshoot_release | at most 1.32 V | 1.277 | 1.344 | 1.275 | pending |
-| ramp_dip_release | at least 1.05 V | 1.195 | 1.14 | 1.187 | met |
-| function_release_error | at most 3 % | 2.852 | 2.527 | 3.218 | pending |
-| rewake_error | at most 3 % | 0.9165 | 0.4135 | 1.839 | met |
-| pgood_band_wakeup | at most 1.6 us | 0 | 0 | 0 | met |
-| pgood_band_reference | at most 1.6 us | 0 | 0 | 0 | met |
-| pgood_band_function | at most 1.6 us | 0.072 | 0.613 | 0.28 | met |
-| pgood_band_step | at most 1.6 us | 0.019 | 0.012 | 0.075 | met |
-| pgood_band_release | at most 1.6 us | 0.862 | 0.384 | 0.076 | met |
-| pgood_band_rewake | at most 1.6 us | 0 | 0 | 0 | met |
-| pgood_band_edges | at most 1.6 us | 0 |  |  | met |
-| pgood_assert_wakeup | at most 6 us | 5.801 | 6.202 | 5.101 | pending |
-| pgood_assert_edges | at most 6 us | 6.8 |  |  | pending |
-| wakeup_time_edges | at most 5 us | 4.149 |  |  | met |
-| wakeup_time_reference | at most 5 us | 4.674 | 5.539 | 3.93 | pending |
-| wakeup_overshoot_reference | at most 1.32 V | 1.227 | 1.227 | 1.449 | pending |
-| vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001588 | met |
-| vddl_absent_current | at most 2 uA | 0.001338 | 0.0009715 | 0.09328 | met |
-| accuracy_budget_low | at least 1.172 V | 1.166 | 1.163 | 1.174 | pending |
-| accuracy_budget_high | at most 1.228 V | 1.245 | 1.24 | 1.245 | pending |
-| quiet_output | at most 5 mV | 44.68 | 0.854 | 40.63 | pending |
-| quiet_idle_light | at most 250 uA | 357.7 | 215.1 | 528.7 | pending |
-| quiet_idle_heavy | at most 400 uA | 466.8 | 268.9 | 611.9 | pending |
-| power_good_rise | at most 1.172 V | 1.17 |  |  | met |
-| power_good_fall | at least 1.164 V | 1.166 |  |  | met |
-| power_good_delay | at most 1300 ns | 1005 | 1285 | 680.4 | met |
-| power_good_current | at most 5 uA | 4.113 |  |  | met |
-| power_good_off_current | at most 0.05 uA |  |  | 0.0003101 | met |
-| power_good_off_level | at most 0.1 V | 6.277e-08 | 1.247e-08 | 7.287e-07 | met |
+| Row | Limit | Typical | Slow | Fast | Status | Run |
+|---|---|---|---|---|---|---|
+| vout_accuracy | at most 3 % | 0.4778 | 0.4461 | 0.5503 | met | sim |
+| vout_accuracy_range | at most 3 % | 0.101 | 0.08575 | 0.1306 | met | sim |
+| function_typical | at most 3 % | 0.09431 |  |  | met | CI |
+| function_corners | at most 3 % | 0.09431 | 0.1247 | 1.614 | met | CI |
+| phase_margin | at least 45 deg | 58.8 | 63.98 | 52.07 | met | sim |
+| bias_startup | at most 1 us | 0.2168 | 0.2671 | 0.1819 | met | CI |
+| undershoot | at most 150 mV | 128.8 | 139.6 | 128.1 | met | CI |
+| wakeup_time | at most 5 us | no value (stall) | 4.706 | 4.684 | pending | CI |
+| wakeup_overshoot | at most 1.32 V | no value (stall) | 1.211 | 1.202 | pending | CI |
+| psrr | at least 40 dB | 51.13 | 44.72 | 52.91 | met | CI |
+| quiescent_current | at most 400 uA | 286.3 |  |  | met | CI |
+| powerdown_current | at most 2 uA |  |  | 1.566 | met | CI |
+| output_noise | at most 80 uV | 41.5 | 39.98 | 45.32 | met | CI |
+| model_undershoot | at most 15 % |  |  |  | not built | |
+| logic_bench | at most 0 |  |  |  | not built | |
+| logic_reset | at most 0 |  |  |  | not built | |
+| flow_routing | at most 0 |  |  |  | not built | |
+| flow_setup | at least 0 ns |  |  |  | not built | |
+| flow_hold | at least 0 ns |  |  |  | not built | |
+| wakeup_time_load_ends | at most 5 us | 5.501 | 6.8 | 4.79 | pending | CI |
+| wakeup_overshoot_load_ends | at most 1.32 V | 1.232 | 1.25 | 1.219 | met | CI |
+| rewake_time | at most 5 us | 4.697 | 4.385 | 3.215 | met | CI |
+| rewake_overshoot | at most 1.32 V | 1.277 | 1.206 | 1.206 | met | CI |
+| phase_margin_mid_load | at least 45 deg | 52.88 | 62.41 | 46.65 | met | sim |
+| step_overshoot | at most 1.32 V | 1.205 | 1.202 | 1.207 | met | CI |
+| release_recovery | at most 2 us | 0.1964 | 0.2123 | 0.1903 | met | CI |
+| release_dip | at least 1.164 V | 1.196 | 1.197 | 1.196 | met | CI |
+| release_overshoot | at most 1.32 V | 1.318 | 1.319 | 1.33 | pending | CI |
+| ramp_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.203 | met | CI |
+| ramp_dip | at least 1.05 V | 1.124 | 1.15 | 1.153 | met | CI |
+| ramp_overshoot_step | at most 1.32 V | 1.202 | 1.244 | 1.203 | met | CI |
+| ramp_dip_step | at least 1.05 V | 1.167 | 1.177 | 1.18 | met | CI |
+| function_step_error | at most 3 % | 0.05837 | 0.2848 | 0.6448 | met | CI |
+| ramp_overshoot_release | at most 1.32 V | 1.261 |  |  | met | CI |
+| ramp_dip_release | at least 1.05 V | 1.159 |  |  | met | CI |
+| function_release_error | at most 3 % | 3.324 |  |  | pending | CI |
+| rewake_error | at most 3 % | 8.568 | 0.9728 | 1.842 | pending | CI |
+| pgood_band_wakeup | at most 1.6 us | no value (stall) | 0 | 0 | pending | CI |
+| pgood_band_reference | at most 1.6 us |  |  |  | not in these runs | |
+| pgood_band_function | at most 1.6 us | 0 | 0 | 0.085 | met | CI |
+| pgood_band_step | at most 1.6 us | 0 | 0 | 0 | met | CI |
+| pgood_band_release | at most 1.6 us |  |  |  | not in these runs | |
+| pgood_band_rewake | at most 1.6 us | 0.086 | 0 | 0 | met | CI |
+| pgood_band_edges | at most 1.6 us |  |  |  | not in these runs | |
+| pgood_assert_wakeup | at most 6 us |  |  |  | not in these runs | |
+| pgood_assert_edges | at most 6 us |  |  |  | not in these runs | |
+| wakeup_time_edges | at most 5 us |  |  |  | not in these runs | |
+| wakeup_time_reference | at most 5 us |  |  |  | not in these runs | |
+| wakeup_overshoot_reference | at most 1.32 V |  |  |  | not in these runs | |
+| vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001595 | met | sim |
+| vddl_absent_current | at most 2 uA | 0.004434 | 0.003216 | 0.1291 | met | sim |
+| accuracy_budget_low | at least 1.172 V | 1.192 | 1.19 | 1.193 | met | sim |
+| accuracy_budget_high | at most 1.228 V | 1.208 | 1.208 | 1.209 | met | sim |
+| quiet_output | at most 5 mV | 0.007 | 0.015 | 0.044 | met | sim |
+| quiet_idle_light | at most 250 uA | 254 | 183.4 | 357.1 | pending | sim |
+| quiet_idle_heavy | at most 400 uA | 340.3 | 278.1 | 443.2 | pending | sim |
+| power_good_rise | at most 1.172 V | 1.17 | 1.17 | 1.171 | met | sim |
+| power_good_fall | at least 1.164 V | 1.166 | 1.166 | 1.167 | met | sim |
+| power_good_delay | at most 1300 ns | 1005 | 1285 | 680.4 | met | sim |
+| power_good_current | at most 5 uA | 4.113 |  |  | met | sim |
+| power_good_off_current | at most 0.05 uA |  |  | 0.0003101 | met | sim |
+| power_good_off_level | at most 0.1 V | 6.277e-08 | 1.247e-08 | 7.287e-07 | met | sim |
 
 The drawn core alone is judged in signoff/core.toml: DRC and LVS pass, the
 planted layout fault divider_fb_via fails LVS, and core_accuracy reads
-0.655 %, 0.841 % and 1.254 % (typical, slow, fast), which signoff marks as
-schematic while the other blocks have no layout (a pending tool row).
-
-A second clean-clone run of the final commit, on an otherwise idle 8-core
-machine, ended SIGNOFF OPEN for both configurations in 31 min 11 s. Its
-longest run, rewake at fast, took 8 min 44 s, and function at fast 8 min
-26 s, so the 30-minute and 8-minute targets are missed by a little (pending
-row ci_time).
+0.059 %, 0.086 % and 0.131 % (typical, slow, fast; core extracted, the other
+blocks schematic; clean-clone CI run of commit 74e09b2), which signoff marks
+as schematic while the other blocks have no layout (a pending tool row).
 
 The planted fault bias_no_startup (the bias cell's start-up device tied off)
-makes bias_startup fail in the same run, so the row catches it. The rows
+makes bias_startup fail in the sign-off run, so the row catches it. The rows
 model_undershoot, logic_bench, logic_reset, flow_routing, flow_setup and
 flow_hold have nothing to measure yet.
+
+The loop gain and load step below are from the clean-clone CI run of
+commit e380b69 at typical, with the core extracted (the loop-gain and
+load-step plots of scripts/plots.py, with PLOT_RUNS naming that run); the function scenario is still the first cut's,
+because the function benches of this release write no waveform file.
 
 ![Loop gain at 0.1 and 20 mA](doc/img/loop_gain.png)
 
@@ -128,11 +139,11 @@ flow_hold have nothing to measure yet.
 ## Layout
 
 The regulation core (error amplifier, gate buffer and divider) is drawn by
-layout/core.tcl in Magic with the kit's device generators and joined by
-straight wires on fixed tracks. It measures 1378.5 by 119.7 um, 164,942 um2,
-and passes the kit's DRC and LVS in signoff/core.toml. The macro's runs in
-signoff/ldo.toml still simulate the core's schematic (signoff/pending, row
-layout).
+layout/core.tcl in Magic with the kit's device generators, in seven rows
+joined by Metal4 tracks and Metal5 columns whose places the script sets. It
+measures 235.2 by 216.0 um, 50,804 um2, and passes the kit's DRC and LVS in
+signoff/core.toml. The macro's runs in signoff/ldo.toml simulate it
+extracted.
 
 ![Regulation core layout](doc/img/core_layout.png)
 
@@ -157,11 +168,14 @@ names its run folders, and records failures as well.
 | `make crossings` | the shortest bench of each block at the range crossings listed in scripts/crossings.toml, in build/crossings/report.txt |
 
 `make plots` redraws the curves in doc/img from the typical-corner runs of
-the last sign-off (it needs matplotlib, in requirements.txt).
+the last sign-off, or of the run folder named in PLOT_RUNS (it needs
+matplotlib, in requirements.txt). It stops at the function plot, whose
+waveform file the function benches of this release do not write.
 `bash .ci/run` is what CI runs: it installs the packages it needs, builds
 everything from source, runs `make test`, then `signoff run` on every
-configuration, and prints signoff/pending. The clean-clone run of this
-release took 31 minutes on an idle 8-core machine (see Results). While designing,
+configuration, and prints signoff/pending. The clean-clone run of commit
+74e09b2 took 85 min 28 s, with macro runs of 12 to 20 min each (pending
+row ci_time). While designing,
 one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
@@ -193,22 +207,23 @@ that everything that failed is listed in signoff/pending.
 Everything not met or not built is listed in signoff/pending, which CI
 prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short:
 
-- The class-AB fast path and the single-tail amplifier of the second round
-  are not in this release, so the first cut's droop boost and overshoot
-  shunt stay, and with them the misses of undershoot, the step, release and
-  ramp peaks, and the limit cycles that the quiet bench finds. The last of
-  the simulated candidates met those limits at the three corners in
-  exploration runs and is recorded, with its netlists, in the design notes
-  (1.17 h and section 6) for the next round.
-- The amplifier's mismatch misses the accuracy budget's project rows,
-  although vout_accuracy holds.
-- PSRR at slow: the pass device sits at the knee of its output curve there
-  (design notes 1.18).
-- The drawn core is judged in signoff/core.toml, but the macro's runs still
-  simulate its schematic; signoff marks core_accuracy as schematic while the
-  other blocks have no layout (a tool row).
-- Parts at the edges of the accuracy window: late pgood and an unfinished
-  run; the function run at slow judges no instant.
+- The release peak at fast is about 10 mV over its project row, and every
+  size that lowers it costs the fast margin (design notes 1.21).
+- The pull-up's rest current follows the bias cell's, so the quiet bench's
+  idle current is over its project rows at fast and, in one mismatch
+  sample, at typical (design notes 1.22).
+- At typical the re-wake of a half-charged domain is 8.57 % off late in
+  the wake-up, with pgood high, the 20 mA wake-up settles in 5.50 us, and
+  the release error of function_release is 3.32 % (design notes 1.23); the
+  5 mA wake-up at typical stops on "timestep too small" (design notes 3.14).
+- At slow and 20 mA the wake-up takes about 5.8 us: in SOFT the driver
+  cannot take the pass gate below about 0.39 V, so the output charges on
+  what is left above the load. A part with a 50 kOhm reference source
+  asserts pgood late at slow, and parts at the edges of the accuracy window
+  assert it late.
+- signoff marks core_accuracy as schematic while the other blocks have no
+  layout (a tool row), and its DRC passes an N+ area that reaches 44 um
+  from a tie, which scripts/kit_rules.py fails (a tool row).
 - Not built yet: the Python loop model and its comparison row, the
   sequencer's self-checking bench, reset test and OpenROAD flow, and the
   planted model and logic faults.
