@@ -46,7 +46,7 @@ $(SEQUENCER): build/sequencer/sequencer.v scripts/verilog_to_spice.py
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := error_amp gate_buffer divider
 
-layout: build/layout/core.gds build/core/core.spice
+layout: build/layout/core.gds build/layout/core_extracted.spice build/core/core.spice
 
 # Magic writes rppd without the EXTBlock that marks it as a device
 build/layout/core.gds: layout/core.tcl layout/extblock.py
@@ -55,6 +55,15 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+# Magic extracts each finger as a device of its own; merged into instances
+# with m, the macro benches run in about half the time
+build/layout/core_extracted.spice: build/layout/core.gds layout/extract.tcl scripts/merge_fingers.py spice/core.spice
+	@mkdir -p $(@D)/extract
+	rm -f $(@D)/extract/core_flat.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(@D)/extract/magic.log 2>&1
+	@test -s $(@D)/extract/core_flat.spice || { tail -20 $(@D)/extract/magic.log; echo "magic wrote no netlist"; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py $(@D)/extract/core_flat.spice spice/core.spice $@
 
 kit_rules: build/layout/core.gds
 	$(PYTHON) scripts/kit_rules.py $< core

@@ -18,7 +18,7 @@ vload_set load_set   0 pwl(0 20 5.3u 20 6.3u 0.1)
 .control
 set num_threads=1
 save v(vout) v(pgood) v(vddl)
-tran 1n 7.8u 0 10n
+tran 1n 7.8u 0 5n
 
 meas tran logic_level avg v(vddl) from=0 to=7.8u
 let half = 0.5 * logic_level

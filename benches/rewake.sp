@@ -20,7 +20,7 @@ vload_set load_set   0 0.1
 .control
 set num_threads=1
 save v(vout) v(pgood) v(vddl)
-tran 1n 7u 0 10n
+tran 1n 7u 0 5n
 
 meas tran logic_level avg v(vddl) from=0 to=7u
 let half = 0.5 * logic_level

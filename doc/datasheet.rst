@@ -44,12 +44,13 @@ error amp      error_amp           PMOS pair of 40/2 um on one tail (about 4 uA 
                                    clamp; soft-start RC (100 kOhm, 5 pF); output preset in
                                    BIAS
 gate buffer    gate_buffer         NMOS driver into a 1:286 diode slice of the pass device
-                                   with a 20 uA floor; soft-start bound released by a switch
-                                   in ON; pull-up to vin when off; class-AB fast path: droop
+                                   with a 20 uA floor; soft-start bound of 1.04 mA (about
+                                   30 mA of pass current at slow) released by a switch in
+                                   ON; pull-up to vin when off; class-AB fast path: droop
                                    sense (2.4 pF MIM, weak-inversion PMOS) into a 1:6 gate
                                    sink, overshoot sense (2.4 pF MIM, weak-inversion NMOS)
                                    into a 1:8 gate pull-up, and an adaptive tail into the
-                                   amplifier; a 2 uA tail floor in SOFT
+                                   amplifier; a 2 uA tail floor
 divider        divider             12 rppd units of 10 kOhm, six a leg, two dummies, 10 uA;
                                    8.2 um MIM across the upper leg
 bias cell      bias_cell           constant-gm beta multiplier (K = 4, 37 kOhm rppd), start-up
@@ -83,8 +84,11 @@ by exp(v/(n Vt)); through its diode and a 1:6 mirror it sinks the pass gate
 directly. An overshoot does the same through the NMOS sense and a 1:8 PMOS
 pull-up. Both senses also add current to the amplifier's tail, which the pair
 steers with the sign of the error, so at rest the added current is common
-mode and adds no offset. The sense biases are switched on with full_drive, so
-in SOFT a 2 uA floor takes their place in the tail.
+mode and adds no offset. The sense biases are switched on with full_drive, and a
+2 uA floor keeps the tail biased in SOFT. The floor stays on in ON, so the
+handover does not step the tail. In SOFT the overshoot sense still brakes a
+rising output, and the soft-start bound is sized so that the output follows
+the soft-start ramp against that brake at 20 mA and the slow corner.
 
 3. Ports
 ========
@@ -324,7 +328,7 @@ fingers around the common tail with a dummy at each end; the amplifier's
 mirror is ABBA in 2 um fingers with shorted dummies; the divider is one
 array of 14 rppd units with a dummy at each end, interleaved so that both
 legs share their centroid; the MIMs sit side by side in the bottom row. The
-core measures 235.2 um by 216.0 um (50,804 um2) and passes the kit's DRC and
+core measures 235.2 um by 214.8 um (50,522 um2) and passes the kit's DRC and
 LVS in signoff/core.toml, where the planted fault divider_fb_via (a missing
 Via3 on fb) fails LVS. scripts/kit_rules.py measures LU.b and the wide-metal
 spacing rules on the same GDS.

@@ -262,7 +262,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    well, and it grew with MSW on from the start. A floor of m=2 dipped
    32 mV, m=1 15 mV (settling in 4.09 us at typical), no floor 10 mV, and a
    slow RC release of the floor 15 mV with a 12 mV sag after it. The floor
-   is m=1, 2 uA.
+   is m=1, 2 uA, and since note 1.25 it stays on in ON.
 
 1.20 Pull-up mirror pole on the extracted core
    With the core drawn, the fast margins fell to 39.7 deg at 5 mA and 43.6
@@ -330,7 +330,16 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    The clean-clone CI run of commit 74e09b2 gives 5.48 us at typical and 5.09
    us at fast for the wake-up with the reference source at an end of its
    range (row wakeup_time_reference), and 100 % for function_release at slow,
-   a figure whose cause was not read. The rows are pending.
+   a figure whose cause was not read.
+
+   With the soft-start bound of note 1.25 the 20 mA wake-up at typical
+   settles in 3.80 us, the 50 kOhm one in 4.52 us, and function_release reads
+   0.78 % at typical and 1.61 % at slow (its 100 % was a slow 20 mA wake-up
+   that had not reached its band, note 4.9). The re-wake of a half-charged
+   domain at typical still peaks at 1.273 V late in the wake-up and reads
+   3.40 % with pgood high and 5.05 us (signoff sim of rewake at typical with
+   the 5 ns step, /tmp/runs/f5_typical, not kept). Its cause is not
+   analysed, and rows rewake_error and rewake_time are pending.
 
 1.24 Phase near -180 deg below the crossover at light load (open)
    The margin rows judge the crossings of |T| with 1 only. At 0.1 mA the
@@ -343,6 +352,35 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    function runs at 0.1 mA show no oscillation, but no row bounds this, and
    the cause (the integrator with the light-load output pole) is not
    reworked yet.
+
+1.25 Soft-start braked by the pull-up
+   The wake-up copies of this round save the core's nodes (copies of the
+   wake-up bench on the extracted core with its fingers merged, run folders
+   /tmp/runs/e1 to e8 and probe_*, not kept). In SOFT the output rose at
+   only 0.27 V/us at typical and 5 mA and 0.14 V/us at slow and 20 mA, well
+   behind the soft-start reference, because the class-AB pull-up brakes any
+   rising output: CSN couples the rise into sense_n, MUN pulls gsrc down to
+   0.73 to 0.91 V, and MUS pushes the gate up against the soft-start bound
+   ML, which was only 350 uA. The output then reached its band late, the
+   detector and synchronizer handed over to ON about 1.1 us after that, and
+   the handover dipped the output by 27 mV at typical and 5 mA, so the
+   5 mA wake-up settled in 5.18 us and the 20 mA one in 5.50 us.
+
+   Holding sense_n at ground in SOFT removed the brake, and the soft-start
+   loop then swung from 0.47 to 1.41 V with a 1.668 V peak at typical, so
+   the brake stays. With the bound at 1.5 times the output rose at 0.18
+   V/us at slow and 20 mA and had not settled when that run stopped at
+   5.82 us. Three times the bound (MLD of m=5 in place of 15, 1.04 mA),
+   with MBP1 cut to m=1 so that the droop side's ON bias is unchanged, gave
+   settling in 4.16 us at slow and 20 mA, 3.80 and 3.78 us at typical and
+   20 and 5 mA, and 3.50 and 3.45 us at fast and 5 and 0.1 mA, with peaks
+   of 1.213 V at most.
+
+   Removing the 2 uA tail floor at ON also stepped the amplifier: with no
+   floor at all the 20 mA handover at typical gave +42 and -23 mV, and with
+   the floor kept on in ON and the larger bound the 5 mA handover dipped
+   7 mV. The floor MTS now feeds the tail in every state and its switch
+   MTSW is gone.
 
 2. Bias cell and level shifter
 ==============================
@@ -490,6 +528,55 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    core's reference taken through the offset, and tests/test_benches.py
    checks that the copy is otherwise the same as the product's.
 
+3.16 Extracted fingers as separate devices
+   Magic extracts every finger of a drawn device as a device of its own, so
+   the extracted core had 755 MOS instances (ML alone 520) against 52
+   distinct ones, and a 7 us wake-up run took 11.5 min at typical with two
+   runs on the machine (/tmp/runs/probe_t5, not kept). `make layout` now
+   extracts the flattened core with Magic (layout/extract.tcl), and
+   scripts/merge_fingers.py joins parallel fingers of one width and length
+   into one instance with m, giving each the mean of its fingers' junction
+   areas and perimeters on each net. The kit's mismatch model divides each
+   draw by the square root of m times the area, so a merged device has the
+   spread of its fingers' sum. signoff/ldo.toml simulates that netlist, and
+   its whole run took 28 min in place of about 75.
+
+   Two first tries were wrong. Magic's own conservative merge gives a merged
+   device the first finger's junction areas, and the netlist that Magic
+   writes carries no pre_layout=0, so the kit's model added its pre-layout
+   estimate of fringe and overlap capacitance on top of the extracted one.
+   The phase margin at fast and 5 mA read 44.1 deg with the first and
+   42.1 deg with the second, against 47.7 deg on signoff's own unmerged
+   extraction (signoff sim of stability at fast, run folders /tmp/runs/
+   stab_*, not kept). The script's netlist gives 47.7 deg. Before merging,
+   the flat extraction has the same devices and parameters as signoff's, and
+   after it the totals of capacitance, junction area and perimeter and the
+   capacitance on each port are unchanged.
+
+3.17 Gear stalls move with every change
+   With the core's fingers merged, the whole signoff run of signoff/ldo.toml
+   with gear stopped on "timestep too small" in two macro runs: rewake at
+   slow at 2.93 us on vin, early in SOFT, and the wake-up at typical with a
+   50 kOhm reference source at 1.73 us on the clock buffer's inner node
+   (build/signoff/ldo of that run, not kept). The run before it, with
+   Magic's own merge, had stopped in the slow function run instead (2.46 us,
+   vin), so each change of the netlist moves the stalls to other runs. Every
+   stall is at a clock edge, and the step then falls to about 1e-20 s, where
+   no iteration converges. On copies of the two failing decks (/tmp/opt, not
+   kept), itl4=100 stopped at the same instants and removing cshunt moved
+   the rewake stall to 3.1 us. Trapezoidal integration finished both, but in
+   a whole run it stopped in four other macro runs within its first 15 min.
+   A 1 pF capacitor on vref finished both, and so did current and voltage
+   tolerances of 10 pA and 10 uV (abstol, vntol) in place of 1 pA and 1 uV,
+   which every bench of signoff/ldo.toml now uses. The smallest current that
+   a bench reads is about 0.3 nA (the power-good detector off), 30 times the
+   new tolerance. The whole run with them stopped only in three runs of the
+   function benches, at 2.30 to 2.47 us, early in SOFT, where the step limit
+   was 10 ns (function and function_release at slow, function_release at
+   typical). With the 5 ns limit of the other macro benches, function,
+   function_step, function_release and rewake finished at every corner
+   (signoff sim of the four benches, run folders /tmp/runs/f5_*, not kept).
+
 4. Power good
 =============
 
@@ -536,7 +623,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    run stopped on "timestep too small" at 4 us with a 10 ns step limit. Both
    are pending (pgood_assert_edges, pgood_band_edges, wakeup_time_edges).
 
-4.9 Late switch to ON at slow (5 mA closed, 20 mA open)
+4.9 Late switch to ON at slow (closed by 1.25)
    SOFT waits for power_good. At slow the synchronized power_good arrived
    about 5.5 us after en with the first cut, and the release of the
    soft-start bound at ON then lifted the output to 1.2253 V against a final
@@ -549,8 +636,9 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    with drive at 1.16 V and the pass gate held near 0.39 V, so in SOFT the
    pass device at 1.6 V and -20 C gives only about 56 uA more than the load.
    Whether the bound or the headroom of the driver's stack holds the gate
-   there was not separated. A wider pass device (note 1.18) or a bound that
-   lets the gate lower are the candidates; neither was tried.
+   there was not separated. It was the bound against the pull-up's brake
+   (note 1.25): with three times the bound the 20 mA wake-up at slow settles
+   in 4.16 us.
 
 5. Layout
 =========

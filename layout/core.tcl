@@ -469,8 +469,7 @@ row amplifier {
     {MCS   nmos {0.3 2 1}      {clamp_gate clamp_top vss vss}}
     {MCLD  pmos {2 0.45 1}     {clamp_gate clamp_gate clamp_top clamp_top}}
     {MS1   nmos {2 0.45 1}     {vref amp_en vref_ramp vss}}
-    {MTS   pmos {2 2 1}        {soft_tail ibias_buf vin vin}}
-    {MTSW  pmos {1 0.45 1}     {boost full_drive soft_tail vin}}
+    {MTS   pmos {2 2 1}        {boost ibias_buf vin vin}}
     {MT    pmos {4 2 1}        {boost ibias_amp vin vin}}
     {MS2   nmos {2 0.45 1}     {vref_soft amp_en_b fb vss}}
     {M12   pmos {10 2 10}      {{boost boost mirror boost drive boost drive boost mirror boost boost}
@@ -499,13 +498,13 @@ row sink {
     {MGP   pmos {4 0.5 24}     {gsink sense_p vin vin}}
     {MBP2  pmos {4 0.5 20}     {bias_p bias_p vin vin}}
     {MBPE  nmos {1 0.45 1}     {bias_p full_drive fast_on_p vss}}
-    {MBP1  nmos {1 0.45 3}     {fast_on_p limit_ref vss vss}}
+    {MBP1  nmos {1 0.45 1}     {fast_on_p limit_ref vss vss}}
 } 64.0
 
 row source {
     {MB    pmos {2 2 5}        {ibias_buf ibias_buf vin vin}}
     {MR    pmos {2 2 5}        {limit_ref ibias_buf vin vin}}
-    {MLD   nmos {1 0.45 15}    {limit_ref limit_ref vss vss}}
+    {MLD   nmos {1 0.45 5}     {limit_ref limit_ref vss vss}}
     {MPS   pmos {2 2 5}        {preset ibias_buf vin vin}}
     {MBNE  pmos {1 0.45 1}     {bias_n full_drive_b fast_on_n vin}}
     {MBN1  pmos {2 2 1}        {fast_on_n ibias_buf vin vin}}

@@ -128,12 +128,12 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 240 220 0 0 {name=MLD
 l=0.45u
 w=1u
 ng=1
-m=15
+m=5
 model=sg13_hv_nmos
 spiceprefix=X
 }
 T {limit_ref diode,
-1:35 into ML} 330 205 0 0 0.2 0.2 {layer=8}
+1:104 into ML} 330 205 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 340 150 2 0 {name=l4 sig_type=std_logic lab=limit_ref}
 T {preset level} 560 -80 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l5 sig_type=std_logic lab=vin}
@@ -217,8 +217,9 @@ m=520
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {350 uA bound
-in SOFT} 1040 365 0 0 0.2 0.2 {layer=8}
+T {1.04 mA bound in SOFT,
+30 mA of pass current
+at slow} 1040 365 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1280 380 2 0 {name=l16 sig_type=std_logic lab=limit_ref}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 380 0 1 {name=MSW
 l=0.45u
@@ -319,11 +320,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 270 1040 0 0 {name=MBP1
 l=0.45u
 w=1u
 ng=1
-m=3
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {2 uA, 3/15
+T {2 uA, 1/5
 of limit_ref} 360 1030 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 210 1040 0 0 {name=l24 sig_type=std_logic lab=limit_ref}
 C {sg13g2_pr/rppd.sym} 450 860 3 0 {name=RBP
@@ -636,13 +637,9 @@ N 900 1450 900 1400 {lab=vin}
 N 900 1480 930 1480 {lab=vin}
 N 930 1480 930 1400 {lab=vin}
 N 860 1480 830 1480 {lab=ibias_buf}
-N 900 1510 900 1570 {lab=soft_tail}
-N 900 1600 930 1600 {lab=vin}
-N 930 1600 930 1480 {lab=vin}
-N 860 1600 830 1600 {lab=full_drive}
-N 900 1630 900 1670 {lab=boost}
+N 900 1510 900 1670 {lab=boost}
 N 900 1670 960 1670 {lab=boost}
-T {soft-start floor} 800 1320 0 0 0.3 0.3 {}
+T {tail floor} 800 1320 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 800 1400 0 0 {name=l47 sig_type=std_logic lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 1480 0 0 {name=MTS
 l=2u
@@ -652,18 +649,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {2 uA extra tail
-in soft-start} 960 1460 0 0 0.2 0.2 {layer=8}
+T {2 uA more tail, kept in ON,
+so the handover does not
+step the amplifier's tail} 960 1460 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 830 1480 0 0 {name=l48 sig_type=std_logic lab=ibias_buf}
-C {devices/lab_wire.sym} 900 1545 0 0 {name=l49 sig_type=std_logic lab=soft_tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 1600 0 0 {name=MTSW
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {off in ON} 960 1590 0 0 0.2 0.2 {layer=8}
-C {devices/lab_pin.sym} 830 1600 0 0 {name=l50 sig_type=std_logic lab=full_drive}
 C {devices/lab_pin.sym} 960 1670 2 0 {name=l51 sig_type=std_logic lab=boost}

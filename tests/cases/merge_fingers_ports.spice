@@ -1,0 +1,3 @@
+* test cell
+.subckt core a b gate other vss
+.ends core

@@ -141,9 +141,10 @@ because the function benches of this release write no waveform file.
 The regulation core (error amplifier, gate buffer and divider) is drawn by
 layout/core.tcl in Magic with the kit's device generators, in seven rows
 joined by Metal4 tracks and Metal5 columns whose places the script sets. It
-measures 235.2 by 216.0 um, 50,804 um2, and passes the kit's DRC and LVS in
+measures 235.2 by 214.8 um, 50,522 um2, and passes the kit's DRC and LVS in
 signoff/core.toml. The macro's runs in signoff/ldo.toml simulate it
-extracted.
+extracted by layout/extract.tcl, with the parallel fingers of each device
+merged into one instance by scripts/merge_fingers.py (design notes 3.16).
 
 ![Regulation core layout](doc/img/core_layout.png)
 
@@ -156,7 +157,7 @@ machine and `python3 -m pip install -r requirements.txt` has run:
 |---------------|--------------|
 | `make test`   | the project's own tests (pytest), the loop-gain code among them |
 | `make signoff`| builds the netlists, the sequencer and the core's layout from source, then runs `signoff run` on every configuration in signoff/ |
-| `make layout` | draws the regulation core with layout/core.tcl in Magic (build/layout/core.gds) and builds its LVS schematic |
+| `make layout` | draws the regulation core with layout/core.tcl in Magic (build/layout/core.gds), extracts it for simulation with its parallel fingers merged (build/layout/core_extracted.spice) and builds its LVS schematic |
 | `make kit_rules` | measures LU.b and the wide-metal spacing rules on the core's GDS with scripts/kit_rules.py |
 
 Two longer runs stay outside CI. Each writes a report under build/ that
@@ -194,9 +195,9 @@ that everything that failed is listed in signoff/pending.
 | xschem/                | leaf cells as xschem schematics, the sources of the netlists; the pass device and divider are written by the scripts beside them |
 | spice/                 | hand-written SPICE levels: core, ldo_analog, ldo |
 | rtl/                   | the sequencer in SystemVerilog |
-| scripts/               | synthesis script, gate-level-to-SPICE converter, datasheet plots, corner crossings, kit-rules check |
+| scripts/               | synthesis script, gate-level-to-SPICE converter, finger merge of the core's extraction, datasheet plots, corner crossings, kit-rules check |
 | ledro/                 | Python product code: Middlebrook loop gain, mismatch statistics |
-| layout/                | Magic Tcl script of the regulation core, the EXTBlock fix-up and the picture's renderer |
+| layout/                | Magic Tcl scripts that draw and extract the regulation core, the EXTBlock fix-up and the picture's renderer |
 | benches/               | ngspice testbenches, one per figure group |
 | signoff/               | sign-off configuration, locked limits, pending list |
 | tests/                 | pytest tests, hand-written cases and planted faults |
