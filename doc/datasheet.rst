@@ -174,10 +174,9 @@ of 1 to 50 kOhm, and the wake-up bench runs at both ends.
 5. Performance
 ==============
 
-The figures below are from signoff sim runs of each bench at each corner,
-one bench and one corner a run, on commit ef3ff9e (run folders under
-/tmp/runs3 and /tmp/runs4, not kept), with the regulation core extracted and
-the other blocks as schematics with junction areas and estimated wire loads,
+The figures below are from the clean-clone CI run of commit b0c332b, with
+the regulation core extracted and the other blocks as schematics with
+junction areas and estimated wire loads,
 at the three corners of the specification: typical (tt, 1.8 V, 27 C), slow
 (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). The undershoot is the worse
 of two 1 to 20 mA steps, the second of which comes 3 us after a release. The
@@ -186,32 +185,29 @@ loop gain at 10 kHz is printed by the stability bench beside the margin.
 ==================================  =========  ========  ========  =========
 Parameter                           Limit      Typical   Slow      Fast
 ==================================  =========  ========  ========  =========
-Output error, 10 mismatch draws     <= 3 %     0.48 %    0.45 %    0.55 %
-Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.10 %    0.09 %    0.13 %
-Phase margin, 0.1 mA                >= 45 deg  60.2 deg  64.0 deg  52.1 deg
-Crossover, 0.1 mA                              2.59 MHz  2.65 MHz  2.29 MHz
-Phase margin, 1 and 5 mA            >= 45 deg  52.9 deg  62.4 deg  46.6 deg
-Phase margin, 20 mA                 >= 45 deg  58.8 deg  70.8 deg  53.7 deg
-Crossover, 20 mA                               32.8 MHz  22.4 MHz  41.0 MHz
-Loop gain at 10 kHz, 20 mA                     76.3 dB   57.0 dB   83.8 dB
-Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  128.8 mV  139.6 mV  128.1 mV
-Peak after the step up              <= 1.32 V  1.205 V   1.202 V   1.207 V
-Peak after a release                <= 1.32 V  1.318 V   1.319 V   1.330 V
-PSRR, 10 kHz, 20 mA                 >= 40 dB   51.1 dB   44.7 dB   52.9 dB
-Wake-up to 2 %, 5 mA                <= 5 us    no value  4.71 us   4.68 us
-Wake-up peak, 5 mA                  <= 1.32 V  no value  1.211 V   1.202 V
+Output error, 10 mismatch draws     <= 3 %     0.28 %    0.26 %    0.44 %
+Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.17 %    0.13 %    0.22 %
+Phase margin, 0.1 mA                >= 45 deg  56.0 deg  60.2 deg  48.3 deg
+Crossover, 0.1 mA                              2.84 MHz  2.92 MHz  2.53 MHz
+Phase margin, 1 and 5 mA            >= 45 deg  53.2 deg  61.4 deg  47.7 deg
+Phase margin, 20 mA                 >= 45 deg  58.8 deg  70.1 deg  54.4 deg
+Crossover, 20 mA                               32.4 MHz  22.1 MHz  40.4 MHz
+Loop gain at 10 kHz, 20 mA                     78.1 dB   59.0 dB   84.7 dB
+Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  127.9 mV  139.5 mV  122.1 mV
+Peak after the step up              <= 1.32 V  1.204 V   1.201 V   1.206 V
+Peak after a release                <= 1.32 V  1.308 V   1.313 V   1.3205 V
+PSRR, 10 kHz, 20 mA                 >= 40 dB   53.0 dB   45.9 dB   53.4 dB
+Wake-up to 2 %, 5 mA                <= 5 us    3.78 us   4.09 us   3.50 us
+Wake-up peak, 5 mA                  <= 1.32 V  1.201 V   1.200 V   1.203 V
 Bias start-up                       <= 1 us    0.22 us   0.27 us   0.18 us
-Quiescent current, 0.1 mA           <= 400 uA  208.9 uA
-Quiescent current, 20 mA            <= 400 uA  286.3 uA
-Powered-down current                <= 2 uA                        1.57 uA
-Output noise, 10 Hz to 100 kHz      <= 80 uV   41.5 uV   40.0 uV   45.3 uV
+Quiescent current, 0.1 mA           <= 400 uA  210.5 uA
+Quiescent current, 20 mA            <= 400 uA  295.4 uA
+Powered-down current                <= 2 uA                        1.56 uA
+Output noise, 10 Hz to 100 kHz      <= 80 uV   40.5 uV   38.8 uV   44.4 uV
 ==================================  =========  ========  ========  =========
 
-The 5 mA wake-up at typical stopped at 1.76 us on "timestep too small", so
-it gave no value (design notes 3.14); the 0.1 and 20 mA wake-ups at typical
-settle in 3.81 and 5.50 us. The margins, PSRR, mismatch and error figures are
-from the signoff sim runs, the others from the clean-clone CI run of commit
-e380b69, as the README's results table names them.
+The 0.1 and 20 mA wake-ups settle in 3.45 to 4.16 us at every corner, and
+with the reference's source at 1 and 50 kOhm in at most 4.78 us.
 
 The whole circuit, with the sequencer on the kit's standard-cell transistors,
 runs as four scenarios: a wake at 0.1 mA and a ramp to 5 mA (function), a
@@ -219,24 +215,23 @@ wake at 5 mA and a ramp to 20 mA (function_step), a wake at 20 mA, a ramp to
 0.1 mA and sleep (function_release), and a re-wake of a half-charged domain
 (rewake). The worst output error while pgood is high, leaving out 0.5 us
 after each ramp, is given below, from the clean-clone CI run of commit
-e380b69.
+b0c332b.
 
 =================  ========  ========  ========
 Run                Typical   Slow      Fast
 =================  ========  ========  ========
-function           0.09 %    0.12 %    1.61 %
-function_step      0.06 %    0.28 %    0.64 %
-function_release   3.32 %    not run   not run
-rewake             8.57 %    0.97 %    1.84 %
+function           0.11 %    0.02 %    0.72 %
+function_step      0.07 %    0.11 %    0.33 %
+function_release   0.78 %    1.61 %    0.90 %
+rewake             3.40 %    0.91 %    1.04 %
 =================  ========  ========  ========
 
-The release error at typical is the tail of the release overshoot, which the
-under-voltage detector does not see, and the re-wake error at typical is a
-late disturbance of the wake-up (design notes 1.23); both are pending.
+The re-wake error at typical follows a late disturbance of the wake-up
+that lifts the output to 1.273 V (design notes 1.23), and is pending.
 function_release at slow and fast was not reached by the stopped CI run.
 
 The loop gain and load step below are from the clean-clone CI run of commit
-e380b69 at typical, with the core extracted. The function scenario below is
+b0c332b at typical, with the core extracted. The function scenario below is
 still the first cut's single run of 23.5 us, because the function benches of
 this release write no waveform file.
 
@@ -349,18 +344,18 @@ the row as schematic while those blocks have no layout (a pending row).
 This release has the open items below. Each is a row of signoff/pending,
 which CI prints.
 
-- The output peaks about 10 mV above 1.32 V after a 20 to 1 mA release at
-  the fast corner: the pass gate couples through Cz into the driver, and the
+- The output peaks 0.5 mV above 1.32 V after a 20 to 1 mA release at the
+  fast corner: the pass gate couples through Cz into the driver, and the
   pull-up is in triode at the peak (design notes 1.21).
 - The fast path's pull-up rests at a current that follows the bias cell's,
   so the idle current at fast is above the project's own limits of 250 uA
   at 0.1 mA and 400 uA at 20 mA (design notes 1.22). The specification's
   quiescent limit, at typical, is met.
-- At slow and 20 mA the wake-up takes about 5.8 us: in SOFT the driver holds
-  the pass gate near 0.39 V, where the pass device at 1.6 V and -20 C gives
-  little more than the load. With a 50 kOhm reference source at slow, and
-  for a part at the low edge of the accuracy window, pgood asserts after
-  more than 6 us.
+- The re-wake of a half-charged domain at typical peaks at 1.273 V late in
+  the wake-up, settles in 5.05 us and is 3.40 % off with pgood high (design
+  notes 1.23).
+- With a 50 kOhm reference source at slow, and for a part at the low edge
+  of the accuracy window, pgood asserts after more than 6 us.
 - power_good sees under-voltage only, so pgood stays high through the tail
   of a release overshoot.
 - At 0.1 mA the loop is conditionally stable: the phase of T comes within 4

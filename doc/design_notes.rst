@@ -306,7 +306,9 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    (more tail current into the amplifier on an overshoot) 1.3264 V but 45.8
    deg at 0.1 mA, and four times as wide 40.7 deg at 0.1 mA. Every gain that
    the pull-up or the amplifier adds at rest adds to the loop gain at 30 to
-   40 MHz at fast, so no size meets both rows. The row is pending.
+   40 MHz at fast, so no size meets both rows. With the core of note 1.25
+   the peak at fast is 1.3205 V (clean-clone CI run of commit b0c332b). The
+   row is pending.
 
 1.22 Idle current at fast (open)
    The pull-up's rest current follows the bias cell's current: before note
@@ -318,7 +320,10 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    (sample 9) is 4 uA over 250 uA at 0.1 mA (figures in the README's table).
    Lowering the pull-up's ratio raises the release peak of note 1.21 (MUS of
    m=10 gave 1.329 V at fast), and gating the preset path off in ON saved
-   almost nothing at the worst sample. Both rows are pending.
+   almost nothing at the worst sample. In the clean-clone CI run of commit
+   b0c332b the worst sample at fast reads 345.6 uA at 0.1 mA and 431.5 uA at
+   20 mA, and every sample at typical is within 250 uA. Both rows are
+   pending.
 
 1.23 Late disturbances of the wake-up at typical (open)
    The clean-clone CI run of commit e380b69 shows two at typical: in the re-
@@ -702,6 +707,14 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    highest 1.2007 V and 1.94 mV (1.2065 V at mean plus 3 sigma). No sample
    is above 3 %. The first cut's amplifier gave a sigma of 18.6 mV on the
    same bench.
+
+   make mismatch again on commit b0c332b, with the core of note 1.25
+   simulated on its merged extraction (build/mismatch/run, not kept): the
+   error's mean is 0.140 % and its sigma 0.105 %, so mean plus 3 sigma is
+   0.454 %, and the worst sample is 0.521 %. The lowest output has a mean
+   of 1.2001 V and a sigma of 1.91 mV (1.1944 V at mean less 3 sigma), the
+   highest 1.2005 V and 1.91 mV (1.2063 V at mean plus 3 sigma). No sample
+   is above 3 %.
 
 6.2 Corner crossings (partial)
    make crossings on commit e380b69 (build/crossings, not kept) ran the

@@ -187,20 +187,23 @@ results table of the README.
      - CI passes its time-out on a loaded machine (function at fast).
      - high
      - The whole-circuit scenario runs as four benches (function,
-       function_step, function_release and rewake).
-     - .ci/run on a clean clone; run times in the README (85 min 28 s for
-       commit 74e09b2, pending row ci_time)
+       function_step, function_release and rewake), and the macro benches
+       simulate the core's extraction with its parallel fingers merged,
+       which halves their run time (design notes 3.16).
+     - .ci/run on a clean clone; run times in the README (32 min 53 s for
+       commit b0c332b, pending row ci_time)
    * - R3-8
      - regulation, stability, psrr and noise reach their operating point
        only through the transient fallback.
      - medium
-     - Open. The small-signal benches load vout with a current that follows
-       the output below 0.1 V, as the macro benches do, which removed a false
+     - The small-signal benches load vout with a current that follows the
+       output below 0.1 V, as the macro benches do, which removed a false
        operating point with the output below ground (design notes 3.12 and
-       3.13). Whether signoff still notes the transient fallback for these
-       benches is read from the final CI run's notes; the cause is not
-       analysed yet.
-     - Signoff notes of those benches; pending row operating_point
+       3.13). With the core's merged extraction (design notes 3.16) the whole
+       runs of signoff/ldo.toml give no transient-fallback note, and the run
+       logs show each operating point reached by ngspice's dynamic gmin
+       stepping. Which change removed the fallback was not isolated.
+     - Signoff notes of those benches in the clean-clone CI run
    * - R3-9
      - PSRR 35 dB at slow and 20 mA.
      - high
@@ -215,11 +218,12 @@ results table of the README.
      - Wake-up overshoot at fast, and a soft-start that depends on the
        reference's source.
      - medium
-     - The wake-up peak at fast is 1.202 V at 5 mA with the class-AB core
-       (clean-clone CI run of commit e380b69). The soft-start RC (about
-       100 kOhm and 5 pF) is in series with the reference's source, so the
-       wake-up is stated for a source of 1 to 50 kOhm and run at both ends;
-       pgood asserts late at slow with 50 kOhm (pending).
+     - The wake-up peak at fast is 1.203 V at 5 mA with the class-AB core
+       and the soft-start bound of design notes 1.25. The soft-start RC
+       (about 100 kOhm and 5 pF) is in series with the reference's source,
+       so the wake-up is stated for a source of 1 to 50 kOhm and run at both
+       ends, where it settles within 4.8 us; pgood asserts late at slow with
+       50 kOhm (pending).
      - Row wakeup_overshoot; project rows wakeup_time_reference,
        wakeup_overshoot_reference and pgood_assert_wakeup
    * - R3-A

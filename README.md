@@ -35,89 +35,82 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The table below gives each row of the specification and of the project's
 own review with its worst figure at each corner, on the regulation core as
-extracted from its layout and the other blocks as schematics. The column Run
-names the run: CI is the clean-clone CI run of commit e380b69, which was
-stopped before the wake-up runs at the ends of the reference's impedance
-range, the edge parts' wake-up and function_release at slow and fast; sim
-is a `signoff sim` run of that bench at that corner on commit ef3ff9e, which
-differs from e380b69 only in the sign-off option cshunt (design notes 3.14)
-and in the wake-up edge bench (run folders under /tmp/runs3 and /tmp/runs4,
-not kept; where both ran load_step, stability at fast and psrr, their
-figures agree to the digits shown). Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V,
--20 C) and fast (ff, 2.0 V, 105 C). Rows with mismatch samples give the
-worst sample, or the 3-sigma bound where the row is statistical. A row whose
-bench was not in these runs is marked so; the final CI run of this release
-judges every row, and signoff/pending lists what it found unmet.
+extracted from its layout and the other blocks as schematics. Every figure
+is from the clean-clone CI run of commit b0c332b. Corners are typical (tt,
+1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). Rows with
+mismatch samples give the worst sample, or the 3-sigma bound where the row
+is statistical. Rows marked pending are listed in signoff/pending with their
+reasons.
 
-| Row | Limit | Typical | Slow | Fast | Status | Run |
-|---|---|---|---|---|---|---|
-| vout_accuracy | at most 3 % | 0.4778 | 0.4461 | 0.5503 | met | sim |
-| vout_accuracy_range | at most 3 % | 0.101 | 0.08575 | 0.1306 | met | sim |
-| function_typical | at most 3 % | 0.09431 |  |  | met | CI |
-| function_corners | at most 3 % | 0.09431 | 0.1247 | 1.614 | met | CI |
-| phase_margin | at least 45 deg | 58.8 | 63.98 | 52.07 | met | sim |
-| bias_startup | at most 1 us | 0.2168 | 0.2671 | 0.1819 | met | CI |
-| undershoot | at most 150 mV | 128.8 | 139.6 | 128.1 | met | CI |
-| wakeup_time | at most 5 us | no value (stall) | 4.706 | 4.684 | pending | CI |
-| wakeup_overshoot | at most 1.32 V | no value (stall) | 1.211 | 1.202 | pending | CI |
-| psrr | at least 40 dB | 51.13 | 44.72 | 52.91 | met | CI |
-| quiescent_current | at most 400 uA | 286.3 |  |  | met | CI |
-| powerdown_current | at most 2 uA |  |  | 1.566 | met | CI |
-| output_noise | at most 80 uV | 41.5 | 39.98 | 45.32 | met | CI |
-| model_undershoot | at most 15 % |  |  |  | not built | |
-| logic_bench | at most 0 |  |  |  | not built | |
-| logic_reset | at most 0 |  |  |  | not built | |
-| flow_routing | at most 0 |  |  |  | not built | |
-| flow_setup | at least 0 ns |  |  |  | not built | |
-| flow_hold | at least 0 ns |  |  |  | not built | |
-| wakeup_time_load_ends | at most 5 us | 5.501 | 6.8 | 4.79 | pending | CI |
-| wakeup_overshoot_load_ends | at most 1.32 V | 1.232 | 1.25 | 1.219 | met | CI |
-| rewake_time | at most 5 us | 4.697 | 4.385 | 3.215 | met | CI |
-| rewake_overshoot | at most 1.32 V | 1.277 | 1.206 | 1.206 | met | CI |
-| phase_margin_mid_load | at least 45 deg | 52.88 | 62.41 | 46.65 | met | sim |
-| step_overshoot | at most 1.32 V | 1.205 | 1.202 | 1.207 | met | CI |
-| release_recovery | at most 2 us | 0.1964 | 0.2123 | 0.1903 | met | CI |
-| release_dip | at least 1.164 V | 1.196 | 1.197 | 1.196 | met | CI |
-| release_overshoot | at most 1.32 V | 1.318 | 1.319 | 1.33 | pending | CI |
-| ramp_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.203 | met | CI |
-| ramp_dip | at least 1.05 V | 1.124 | 1.15 | 1.153 | met | CI |
-| ramp_overshoot_step | at most 1.32 V | 1.202 | 1.244 | 1.203 | met | CI |
-| ramp_dip_step | at least 1.05 V | 1.167 | 1.177 | 1.18 | met | CI |
-| function_step_error | at most 3 % | 0.05837 | 0.2848 | 0.6448 | met | CI |
-| ramp_overshoot_release | at most 1.32 V | 1.261 |  |  | met | CI |
-| ramp_dip_release | at least 1.05 V | 1.159 |  |  | met | CI |
-| function_release_error | at most 3 % | 3.324 |  |  | pending | CI |
-| rewake_error | at most 3 % | 8.568 | 0.9728 | 1.842 | pending | CI |
-| pgood_band_wakeup | at most 1.6 us | no value (stall) | 0 | 0 | pending | CI |
-| pgood_band_reference | at most 1.6 us |  |  |  | not in these runs | |
-| pgood_band_function | at most 1.6 us | 0 | 0 | 0.085 | met | CI |
-| pgood_band_step | at most 1.6 us | 0 | 0 | 0 | met | CI |
-| pgood_band_release | at most 1.6 us |  |  |  | not in these runs | |
-| pgood_band_rewake | at most 1.6 us | 0.086 | 0 | 0 | met | CI |
-| pgood_band_edges | at most 1.6 us |  |  |  | not in these runs | |
-| pgood_assert_wakeup | at most 6 us |  |  |  | not in these runs | |
-| pgood_assert_edges | at most 6 us |  |  |  | not in these runs | |
-| wakeup_time_edges | at most 5 us |  |  |  | not in these runs | |
-| wakeup_time_reference | at most 5 us |  |  |  | not in these runs | |
-| wakeup_overshoot_reference | at most 1.32 V |  |  |  | not in these runs | |
-| vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001595 | met | sim |
-| vddl_absent_current | at most 2 uA | 0.004434 | 0.003216 | 0.1291 | met | sim |
-| accuracy_budget_low | at least 1.172 V | 1.192 | 1.19 | 1.193 | met | sim |
-| accuracy_budget_high | at most 1.228 V | 1.208 | 1.208 | 1.209 | met | sim |
-| quiet_output | at most 5 mV | 0.007 | 0.015 | 0.044 | met | sim |
-| quiet_idle_light | at most 250 uA | 254 | 183.4 | 357.1 | pending | sim |
-| quiet_idle_heavy | at most 400 uA | 340.3 | 278.1 | 443.2 | pending | sim |
-| power_good_rise | at most 1.172 V | 1.17 | 1.17 | 1.171 | met | sim |
-| power_good_fall | at least 1.164 V | 1.166 | 1.166 | 1.167 | met | sim |
-| power_good_delay | at most 1300 ns | 1005 | 1285 | 680.4 | met | sim |
-| power_good_current | at most 5 uA | 4.113 |  |  | met | sim |
-| power_good_off_current | at most 0.05 uA |  |  | 0.0003101 | met | sim |
-| power_good_off_level | at most 0.1 V | 6.277e-08 | 1.247e-08 | 7.287e-07 | met | sim |
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| vout_accuracy | at most 3 % | 0.2762 | 0.2646 | 0.4442 | met |
+| vout_accuracy_range | at most 3 % | 0.1651 | 0.1256 | 0.224 | met |
+| function_typical | at most 3 % | 0.1062 |  |  | met |
+| function_corners | at most 3 % | 0.1062 | 0.02423 | 0.7229 | met |
+| phase_margin | at least 45 deg | 55.97 | 60.18 | 48.33 | met |
+| bias_startup | at most 1 us | 0.2168 | 0.2672 | 0.1819 | met |
+| undershoot | at most 150 mV | 127.9 | 139.5 | 122.1 | met |
+| wakeup_time | at most 5 us | 3.778 | 4.093 | 3.503 | met |
+| wakeup_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.203 | met |
+| psrr | at least 40 dB | 53.05 | 45.93 | 53.38 | met |
+| quiescent_current | at most 400 uA | 295.4 |  |  | met |
+| powerdown_current | at most 2 uA |  |  | 1.564 | met |
+| output_noise | at most 80 uV | 40.49 | 38.75 | 44.38 | stretch, met |
+| model_undershoot | at most 15 % |  |  |  | not built |
+| logic_bench | at most 0 |  |  |  | not built |
+| logic_reset | at most 0 |  |  |  | not built |
+| flow_routing | at most 0 |  |  |  | not built |
+| flow_setup | at least 0 ns |  |  |  | not built |
+| flow_hold | at least 0 ns |  |  |  | not built |
+| wakeup_time_load_ends | at most 5 us | 3.798 | 4.16 | 3.517 | met |
+| wakeup_overshoot_load_ends | at most 1.32 V | 1.213 | 1.212 | 1.212 | met |
+| rewake_time | at most 5 us | 5.046 | 4.284 | 3.21 | pending |
+| rewake_overshoot | at most 1.32 V | 1.273 | 1.206 | 1.207 | met |
+| phase_margin_mid_load | at least 45 deg | 53.17 | 61.38 | 47.7 | met |
+| step_overshoot | at most 1.32 V | 1.204 | 1.201 | 1.206 | met |
+| release_recovery | at most 2 us | 0.1759 | 0.1931 | 0.1754 | met |
+| release_dip | at least 1.164 V | 1.198 | 1.198 | 1.198 | met |
+| release_overshoot | at most 1.32 V | 1.308 | 1.313 | 1.3205 | pending |
+| ramp_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.204 | met |
+| ramp_dip | at least 1.05 V | 1.153 | 1.144 | 1.164 | met |
+| ramp_overshoot_step | at most 1.32 V | 1.201 | 1.199 | 1.204 | met |
+| ramp_dip_step | at least 1.05 V | 1.177 | 1.162 | 1.187 | met |
+| function_step_error | at most 3 % | 0.07139 | 0.1086 | 0.3266 | met |
+| ramp_overshoot_release | at most 1.32 V | 1.252 | 1.254 | 1.255 | met |
+| ramp_dip_release | at least 1.05 V | 1.171 | 1.166 | 1.175 | met |
+| function_release_error | at most 3 % | 0.7834 | 1.611 | 0.8972 | met |
+| rewake_error | at most 3 % | 3.405 | 0.9101 | 1.036 | pending |
+| pgood_band_wakeup | at most 1.6 us | 0 | 0 | 0 | met |
+| pgood_band_reference | at most 1.6 us | 0 | 0 | 0 | met |
+| pgood_band_function | at most 1.6 us | 0.049 | 0 | 0 | met |
+| pgood_band_step | at most 1.6 us | 0 | 0 | 0 | met |
+| pgood_band_release | at most 1.6 us | 0.142 | 0.162 | 0.162 | met |
+| pgood_band_rewake | at most 1.6 us | 0.078 | 0 | 0 | met |
+| pgood_band_edges | at most 1.6 us | 0 |  |  | met |
+| pgood_assert_wakeup | at most 6 us | 5.601 | 6.102 | 5.301 | pending |
+| pgood_assert_edges | at most 6 us | 6.8 |  |  | pending |
+| wakeup_time_edges | at most 5 us | 3.783 |  |  | met |
+| wakeup_time_reference | at most 5 us | 4.522 | 4.782 | 4.248 | met |
+| wakeup_overshoot_reference | at most 1.32 V | 1.201 | 1.201 | 1.203 | met |
+| vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001595 | met |
+| vddl_absent_current | at most 2 uA | 0.002493 | 0.001739 | 0.1274 | met |
+| accuracy_budget_low | at least 1.172 V | 1.196 | 1.195 | 1.197 | met |
+| accuracy_budget_high | at most 1.228 V | 1.205 | 1.205 | 1.208 | met |
+| quiet_output | at most 5 mV | 0.006 | 0.006 | 0.021 | met |
+| quiet_idle_light | at most 250 uA | 243.1 | 174.4 | 345.6 | pending |
+| quiet_idle_heavy | at most 400 uA | 329.9 | 269.7 | 431.5 | pending |
+| power_good_rise | at most 1.172 V | 1.17 | 1.169 | 1.169 | met |
+| power_good_fall | at least 1.164 V | 1.166 | 1.167 | 1.168 | met |
+| power_good_delay | at most 1300 ns | 1005 | 1285 | 680.4 | met |
+| power_good_current | at most 5 uA | 4.113 |  |  | met |
+| power_good_off_current | at most 0.05 uA |  |  | 0.0003101 | met |
+| power_good_off_level | at most 0.1 V | 6.277e-08 | 1.247e-08 | 7.287e-07 | met |
 
 The drawn core alone is judged in signoff/core.toml: DRC and LVS pass, the
 planted layout fault divider_fb_via fails LVS, and core_accuracy reads
-0.059 %, 0.086 % and 0.131 % (typical, slow, fast; core extracted, the other
-blocks schematic; clean-clone CI run of commit 74e09b2), which signoff marks
+0.083 %, 0.049 % and 0.224 % (typical, slow, fast; core extracted, the other
+blocks schematic; clean-clone CI run of commit b0c332b), which signoff marks
 as schematic while the other blocks have no layout (a pending tool row).
 
 The planted fault bias_no_startup (the bias cell's start-up device tied off)
@@ -126,9 +119,10 @@ model_undershoot, logic_bench, logic_reset, flow_routing, flow_setup and
 flow_hold have nothing to measure yet.
 
 The loop gain and load step below are from the clean-clone CI run of
-commit e380b69 at typical, with the core extracted (the loop-gain and
-load-step plots of scripts/plots.py, with PLOT_RUNS naming that run); the function scenario is still the first cut's,
-because the function benches of this release write no waveform file.
+commit b0c332b at typical, with the core extracted (the loop-gain and
+load-step plots of scripts/plots.py, with PLOT_RUNS naming that run). The
+function scenario is still the first cut's, because the function benches of
+this release write no waveform file.
 
 ![Loop gain at 0.1 and 20 mA](doc/img/loop_gain.png)
 
@@ -175,9 +169,10 @@ waveform file the function benches of this release do not write.
 `bash .ci/run` is what CI runs: it installs the packages it needs, builds
 everything from source, runs `make test`, then `signoff run` on every
 configuration, and prints signoff/pending. The clean-clone run of commit
-74e09b2 took 85 min 28 s, with macro runs of 12 to 20 min each (pending
-row ci_time). While designing,
-one bench at one corner runs as
+b0c332b took 32 min 53 s with an empty HOME, and its longest single run,
+function_release at typical, took 9.0 min with eight runs at a time on the
+8-core machine; no run was timed alone (pending row ci_time). While
+designing, one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
 ## Tools
@@ -208,20 +203,21 @@ that everything that failed is listed in signoff/pending.
 Everything not met or not built is listed in signoff/pending, which CI
 prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short:
 
-- The release peak at fast is about 10 mV over its project row, and every
-  size that lowers it costs the fast margin (design notes 1.21).
+- The release peak at fast is 0.5 mV over its project row, and every size
+  that lowered it cost the fast margin (design notes 1.21).
 - The pull-up's rest current follows the bias cell's, so the quiet bench's
-  idle current is over its project rows at fast and, in one mismatch
-  sample, at typical (design notes 1.22).
-- At typical the re-wake of a half-charged domain is 8.57 % off late in
-  the wake-up, with pgood high, the 20 mA wake-up settles in 5.50 us, and
-  the release error of function_release is 3.32 % (design notes 1.23); the
-  5 mA wake-up at typical stops on "timestep too small" (design notes 3.14).
-- At slow and 20 mA the wake-up takes about 5.8 us: in SOFT the driver
-  cannot take the pass gate below about 0.39 V, so the output charges on
-  what is left above the load. A part with a 50 kOhm reference source
-  asserts pgood late at slow, and parts at the edges of the accuracy window
-  assert it late.
+  idle current is over its project rows at fast (design notes 1.22).
+- The re-wake of a half-charged domain at typical peaks at 1.273 V late in
+  the wake-up, settles in 5.05 us and is 3.40 % off with pgood high (design
+  notes 1.23).
+- A part with a 50 kOhm reference source asserts pgood after 6.10 us at
+  slow, and a part at the low edge of the accuracy window asserts it after
+  the end of the 7 us run.
+- At 0.1 mA the phase of the loop gain comes within a few degrees of
+  -180 near 200 kHz, where its magnitude is about 40 dB, so the loop is
+  conditionally stable there (design notes 1.24).
+- CI takes 32 min 53 s against its 30 min aim.
+- `make crossings` has not been run on the core of this release.
 - signoff marks core_accuracy as schematic while the other blocks have no
   layout (a tool row), and its DRC passes an N+ area that reaches 44 um
   from a tie, which scripts/kit_rules.py fails (a tool row).
