@@ -728,3 +728,33 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    misses 1.32 V as at fast (note 1.21). Its wake-up and quiet runs and the
    other five crossings were not run on this core. The first cut's
    crossings are in the pending row crossings_run.
+
+   make crossings on commit 8615b07, with JOBS=8 and stopped by a 40 min
+   limit (build/crossings, not kept), ran all six benches at the first five
+   crossings and the start-up bench at the sixth, on the core of note 1.25:
+
+   - ss, 2.0 V, 105 C: bias start-up 0.229 us, error 0.126 %, margins 53.2
+     to 75.8 deg, undershoot 148.3 mV, release peak 1.337 V (misses 1.32 V),
+     wake-up 4.07 to 4.93 us with peaks up to 1.213 V, quiet 0.016 mV peak
+     to peak and 228.5 and 313.1 uA idle at 0.1 and 20 mA. With a 50 kOhm
+     reference source the output ends at 1.1925 V and pgood stays low to the
+     end of the run (pgood_assert_wakeup misses); the cause is not analysed.
+   - ss, 1.6 V, -20 C: 0.267 us, 0.049 %, 60.2 to 73.2 deg, 139.5 mV,
+     1.313 V, wake-up 3.93 to 4.78 us (peaks up to 1.212 V), 0.004 mV, 148.4
+     and 243.3 uA. pgood asserts at 6.10 us with 50 kOhm (misses 6 us).
+   - ff, 1.6 V, 105 C: 0.169 us, 0.191 %, 46.2 to 72.8 deg, 137.7 mV,
+     1.330 V (misses), wake-up 3.36 to 4.27 us (peaks up to 1.209 V),
+     0.021 mV, 275.3 and 371.8 uA.
+   - ff, 1.6 V, -20 C: 0.203 us, 0.077 %, 53.9 to 74.5 deg, 111.3 mV,
+     1.292 V, wake-up 3.12 to 4.09 us (peaks up to 1.211 V), 0.004 mV, 209.6
+     and 300.9 uA. No row missed.
+   - tt with res wcs and cap bcs: 0.227 us, 0.074 %, 52.8 to 74.6 deg,
+     131.8 mV, 1.309 V, wake-up 3.49 to 4.38 us (peaks up to 1.215 V),
+     0.006 mV, 186.3 and 272.3 uA. No row missed.
+   - tt with res bcs and cap wcs: bias start-up 0.204 us. Its other five
+     benches were not reached.
+
+   No block stopped working at these crossings. The release peak and the
+   late pgood with a 50 kOhm source are the misses already pending at the
+   specification's corners (notes 1.21, rows release_overshoot and
+   pgood_assert_wakeup).

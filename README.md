@@ -217,7 +217,10 @@ prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short:
   -180 near 200 kHz, where its magnitude is about 40 dB, so the loop is
   conditionally stable there (design notes 1.24).
 - CI takes 32 min 53 s against its 30 min aim.
-- `make crossings` has not been run on the core of this release.
+- `make crossings` ran every bench on this release at five of its six
+  crossings and only the start-up bench at the sixth (design notes 6.2). The release peak misses there as at
+  fast, and with a 50 kOhm reference source at ss, 2.0 V and 105 C the
+  output ends at 1.1925 V and pgood stays low.
 - signoff marks core_accuracy as schematic while the other blocks have no
   layout (a tool row), and its DRC passes an N+ area that reaches 44 um
   from a tie, which scripts/kit_rules.py fails (a tool row).
