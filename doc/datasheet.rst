@@ -44,9 +44,9 @@ error amp      error_amp           PMOS pair of 40/2 um on one tail (about 4 uA 
                                    clamp; soft-start RC (100 kOhm, 5 pF); output preset in
                                    BIAS
 gate buffer    gate_buffer         NMOS driver into a 1:286 diode slice of the pass device
-                                   with a 20 uA floor; soft-start bound of 1.04 mA (about
-                                   30 mA of pass current at slow) released by a switch in
-                                   ON; pull-up to vin when off; class-AB fast path: droop
+                                   with a 20 uA floor; soft-start bound of 1.04 mA into the
+                                   driver, released by a switch in ON; pull-up to vin when
+                                   off; class-AB fast path: droop
                                    sense (2.4 pF MIM, weak-inversion PMOS) into a 1:6 gate
                                    sink, overshoot sense (2.4 pF MIM, weak-inversion NMOS)
                                    into a 1:8 gate pull-up, and an adaptive tail into the

@@ -360,8 +360,9 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
 
 1.25 Soft-start braked by the pull-up
    The wake-up copies of this round save the core's nodes (copies of the
-   wake-up bench on the extracted core with its fingers merged, run folders
-   /tmp/runs/e1 to e8 and probe_*, not kept). In SOFT the output rose at
+   wake-up bench on the extracted core, run folders /tmp/runs/e1 to e8 and
+   probe_*, not kept; e1 to e8 used a first merge of its fingers that gave
+   each merged device its first finger's junction areas, note 3.16). In SOFT the output rose at
    only 0.27 V/us at typical and 5 mA and 0.14 V/us at slow and 20 mA, well
    behind the soft-start reference, because the class-AB pull-up brakes any
    rising output: CSN couples the rise into sense_n, MUN pulls gsrc down to
@@ -544,7 +545,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    areas and perimeters on each net. The kit's mismatch model divides each
    draw by the square root of m times the area, so a merged device has the
    spread of its fingers' sum. signoff/ldo.toml simulates that netlist, and
-   its whole run took 28 min in place of about 75.
+   its whole run took 31 min in the clean-clone CI run of commit b0c332b,
+   where the runs without the merge had taken about 75.
 
    Two first tries were wrong. Magic's own conservative merge gives a merged
    device the first finger's junction areas, and the netlist that Magic

@@ -19,6 +19,7 @@ import sys
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 JUNCTION = ("ad", "as", "pd", "ps")
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
 
 def number(text):
@@ -31,24 +32,23 @@ def number(text):
 def parse_mos(line):
     """(name, drain, gate, source, bulk, model, parameters) or None."""
     fields = line.split()
-    if len(fields) < 6 or not fields[0][:1] in "Xx" or not fields[5].startswith("sg13_"):
+    if len(fields) < 6 or fields[0][:1] not in "Xx" or fields[5] not in MOS_MODELS:
         return None
-    if fields[5].startswith(("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")):
-        parameters = {}
-        for item in fields[6:]:
-            key, _, value = item.partition("=")
-            if not value:
-                raise ValueError(f"unparsed parameter {item!r} in: {line}")
-            parameters[key.lower()] = value
-        for key in ("w", "l") + JUNCTION:
-            if key not in parameters:
-                raise ValueError(f"no {key} in: {line}")
-        return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], parameters
-    return None
+    parameters = {}
+    for item in fields[6:]:
+        key, _, value = item.partition("=")
+        if not value:
+            raise ValueError(f"unparsed parameter {item!r} in: {line}")
+        parameters[key.lower()] = value
+    for key in ("w", "l") + JUNCTION:
+        if key not in parameters:
+            raise ValueError(f"no {key} in: {line}")
+    return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], parameters
 
 
 def merge(lines):
-    """The netlist's lines with parallel fingers merged, and the finger count."""
+    """The netlist's lines with parallel fingers merged, the finger count and
+    the device count."""
     groups = {}
     output = []
     fingers = 0

@@ -217,9 +217,8 @@ m=520
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {1.04 mA bound in SOFT,
-30 mA of pass current
-at slow} 1040 365 0 0 0.2 0.2 {layer=8}
+T {1.04 mA bound in SOFT
+(10 uA into MLD)} 1040 365 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1280 380 2 0 {name=l16 sig_type=std_logic lab=limit_ref}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 380 0 1 {name=MSW
 l=0.45u
