@@ -345,15 +345,15 @@ This release has the open items below. Each is a row of signoff/pending,
 which CI prints.
 
 - The output peaks 0.5 mV above 1.32 V after a 20 to 1 mA release at the
-  fast corner: the pass gate couples through Cz into the driver, and the
+  fast corner (clean-clone CI run of commit b0c332b, core extracted): the pass gate couples through Cz into the driver, and the
   pull-up is in triode at the peak (design notes 1.21).
 - The fast path's pull-up rests at a current that follows the bias cell's,
   so the idle current at fast is above the project's own limits of 250 uA
   at 0.1 mA and 400 uA at 20 mA (design notes 1.22). The specification's
   quiescent limit, at typical, is met.
 - The re-wake of a half-charged domain at typical peaks at 1.273 V late in
-  the wake-up, settles in 5.05 us and is 3.40 % off with pgood high (design
-  notes 1.23).
+  the wake-up, settles in 5.05 us and is 3.40 % off with pgood high (the
+  same run; design notes 1.23).
 - With a 50 kOhm reference source at slow, and for a part at the low edge
   of the accuracy window, pgood asserts after more than 6 us.
 - power_good sees under-voltage only, so pgood stays high through the tail

@@ -307,7 +307,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    deg at 0.1 mA, and four times as wide 40.7 deg at 0.1 mA. Every gain that
    the pull-up or the amplifier adds at rest adds to the loop gain at 30 to
    40 MHz at fast, so no size meets both rows. With the core of note 1.25
-   the peak at fast is 1.3205 V (clean-clone CI run of commit b0c332b). The
+   the peak at fast is 1.3205 V (clean-clone CI run of commit b0c332b, core
+   extracted). The
    row is pending.
 
 1.22 Idle current at fast (open)
@@ -321,7 +322,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    Lowering the pull-up's ratio raises the release peak of note 1.21 (MUS of
    m=10 gave 1.329 V at fast), and gating the preset path off in ON saved
    almost nothing at the worst sample. In the clean-clone CI run of commit
-   b0c332b the worst sample at fast reads 345.6 uA at 0.1 mA and 431.5 uA at
+   b0c332b (core extracted) the worst sample at fast reads 345.6 uA at 0.1 mA and 431.5 uA at
    20 mA, and every sample at typical is within 250 uA. Both rows are
    pending.
 
@@ -343,7 +344,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    that had not reached its band, note 4.9). The re-wake of a half-charged
    domain at typical still peaks at 1.273 V late in the wake-up and reads
    3.40 % with pgood high and 5.05 us (signoff sim of rewake at typical with
-   the 5 ns step, /tmp/runs/f5_typical, not kept). Its cause is not
+   the 5 ns step, core extracted, /tmp/runs/f5_typical, not kept; the
+   clean-clone CI run of commit b0c332b gives the same figures). Its cause is not
    analysed, and rows rewake_error and rewake_time are pending.
 
 1.24 Phase near -180 deg below the crossover at light load (open)
@@ -561,8 +563,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    capacitance on each port are unchanged.
 
 3.17 Gear stalls move with every change
-   With the core's fingers merged, the whole signoff run of signoff/ldo.toml
-   with gear stopped on "timestep too small" in two macro runs: rewake at
+   With the core's fingers merged (core extracted, the other blocks
+   schematic), the whole signoff run of signoff/ldo.toml with gear stopped on "timestep too small" in two macro runs: rewake at
    slow at 2.93 us on vin, early in SOFT, and the wake-up at typical with a
    50 kOhm reference source at 1.73 us on the clock buffer's inner node
    (build/signoff/ldo of that run, not kept). The run before it, with
@@ -645,7 +647,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    Whether the bound or the headroom of the driver's stack holds the gate
    there was not separated. It was the bound against the pull-up's brake
    (note 1.25): with three times the bound the 20 mA wake-up at slow settles
-   in 4.16 us.
+   in 4.16 us (clean-clone CI run of commit b0c332b, core extracted).
 
 5. Layout
 =========
@@ -732,7 +734,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    crossings are in the pending row crossings_run.
 
    make crossings on commit 8615b07, with JOBS=8 and stopped by a 40 min
-   limit (build/crossings, not kept), ran all six benches at the first five
+   limit (build/crossings, not kept; core extracted, the other blocks
+   schematic, nominal devices), ran all six benches at the first five
    crossings and the start-up bench at the sixth, on the core of note 1.25:
 
    - ss, 2.0 V, 105 C: bias start-up 0.229 us, error 0.126 %, margins 53.2

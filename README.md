@@ -201,7 +201,9 @@ that everything that failed is listed in signoff/pending.
 ## Pending
 
 Everything not met or not built is listed in signoff/pending, which CI
-prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short:
+prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short
+(figures from the clean-clone CI run of commit b0c332b, core extracted,
+unless a line names another run):
 
 - The release peak at fast is 0.5 mV over its project row, and every size
   that lowered it cost the fast margin (design notes 1.21).
