@@ -2,7 +2,8 @@
 * =============================================================================
 * noise.sp                                 .noise on vout, sparse solver
 * =============================================================================
-* KLU breaks .noise in ngspice, so this deck keeps the default sparse solver.
+* ngspice has no .noise with KLU, which signoff/ldo.toml asks for, so this
+* deck sets the sparse solver back.
 
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ldo_analog.spice
@@ -17,6 +18,8 @@ vlink   pass vout 0
 * the load's slope is zero, so the small-signal result is the current
 * source's.
 bload   vout 0 i = {iload} * 0.5 * (1 + tanh((v(vout) - 0.05) / 0.015))
+
+.option sparse
 
 .control
 set num_threads=1

@@ -77,18 +77,22 @@ triode on the gate side of Cz. Its gate voltage is copied from a diode that
 sits on the pass gate and carries a 2 uA floor plus a 1:1000 replica of the
 pass current, so the zero rises with the load and stays within a factor of
 a few of the crossover.
-The fast path's sense nodes are AC-coupled from vout and biased at rest by
-2 uA diodes through long rppd resistors, with a weak replica of the pass
-current on each. A droop lowers the PMOS sense's gate and its current grows
-by exp(v/(n Vt)); through its diode and a 1:6 mirror it sinks the pass gate
+The fast path's sense nodes are AC-coupled from vout and biased at rest by 2
+uA diodes through long rppd resistors, with a weak replica of the pass current
+on each. A droop lowers the PMOS sense's gate and its current grows by
+exp(v/(n Vt)); through its diode and a 1:6 mirror it sinks the pass gate
 directly. An overshoot does the same through the NMOS sense and a 1:8 PMOS
 pull-up. Both senses also add current to the amplifier's tail, which the pair
-steers with the sign of the error, so at rest the added current is common
-mode and adds no offset. The sense biases are switched on with full_drive, and a
-2 uA floor keeps the tail biased in SOFT. The floor stays on in ON, so the
-handover does not step the tail. In SOFT the overshoot sense still brakes a
-rising output, and the soft-start bound is sized so that the output follows
-the soft-start ramp against that brake at 20 mA and the slow corner.
+steers with the sign of the error, so at rest the added current is common mode
+and adds no offset. The sense biases are switched on with the amplifier, in
+SOFT and ON, so the soft-start loop has the same zero as the regulating loop
+(without them its margin in SOFT was 1.7 deg at typical and 0.1 mA, design
+notes 1.26). A 2 uA floor keeps the tail biased from SOFT on, so the handover
+does not step the tail. Outside ON the switch MBNS shorts three quarters of
+the overshoot sense's resistor, so the soft-start ramp couples only a quarter
+as much into the overshoot sense and brakes the rising output less, and the
+soft-start bound is sized so that the output follows the ramp against that
+brake at 20 mA and the slow corner.
 
 3. Ports
 ========
@@ -323,7 +327,7 @@ fingers around the common tail with a dummy at each end; the amplifier's
 mirror is ABBA in 2 um fingers with shorted dummies; the divider is one
 array of 14 rppd units with a dummy at each end, interleaved so that both
 legs share their centroid; the MIMs sit side by side in the bottom row. The
-core measures 235.2 um by 214.8 um (50,522 um2) and passes the kit's DRC and
+core measures 239.7 um by 217.2 um (52,068 um2) and passes the kit's DRC and
 LVS in signoff/core.toml, where the planted fault divider_fb_via (a missing
 Via3 on fb) fails LVS. scripts/kit_rules.py measures LU.b and the wide-metal
 spacing rules on the same GDS.

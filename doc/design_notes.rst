@@ -326,7 +326,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    20 mA, and every sample at typical is within 250 uA. Both rows are
    pending.
 
-1.23 Late disturbances of the wake-up at typical (open)
+1.23 Late disturbances of the wake-up at typical (closed by 1.26)
    The clean-clone CI run of commit e380b69 shows two at typical: in the re-
    wake of a half-charged domain the output peaks at 1.277 V at 4.44 us and
    is 8.57 % from 1.2 V at 5.11 us with pgood high (row rewake_error), and
@@ -389,6 +389,50 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    the floor kept on in ON and the larger bound the 5 mA handover dipped
    7 mV. The floor MTS now feeds the tail in every state and its switch
    MTSW is gone.
+
+1.26 No zero in the soft-start loop
+   The late disturbance of note 1.23 was the soft-start loop ringing. A
+   probe of the re-wake at typical on the extracted core (a copy of the
+   rewake deck saving the sequencer's states and the pass gate, /tmp/work/rw,
+   not kept) showed the output swinging between 1.02 and 1.245 V with a
+   period of about 0.75 us through the whole of SOFT, so power_good toggled
+   and the handover came at 4.9 us. The stability bench with full_drive tied
+   low (the SOFT state; signoff sim of a copy at typical and 0.1 mA,
+   /tmp/work/stab_soft, not kept) gave 1.7 deg at 2.15 MHz, against 56.0 deg
+   in ON: |T| fell at 40 dB/decade with its phase at -178 deg from 200 kHz
+   up. MBPE and MBNE biased the fast path's senses only in ON, and in SOFT
+   the operating point had MUS at 67 pA and MGS at 34 pA (97.5 and 20.6 uA
+   in ON, typical, 0.1 mA), so the loop had two integrators and no zero.
+
+   Four attempts, each by its SOFT margin and by wake-ups (copies of the
+   stability, wake-up and re-wake decks, /tmp/work/ac, /tmp/work/v3_* and
+   /tmp/work/wt, not kept):
+
+   a. MBPE and MBNE on with the amplifier (SOFT and ON), extracted core:
+      58.9 deg in SOFT at typical and 0.1 mA, and the re-wake at typical
+      settled in 3.36 us with a 1.2009 V peak. But the overshoot
+      sense, now biased in SOFT, brakes the rising output much harder (note
+      1.25): at slow the wake-up settled in 4.91 us at 5 mA and 5.35 us at
+      20 mA.
+   b. MBPE alone on with the amplifier: the droop side's rest sink (20.6
+      uA) exceeds MF's 20 uA with MUS off, and the operating point lost
+      regulation (vout 1.74 V).
+   c. b with a fixed 20 uA pull-up switched on outside ON (schematic core):
+      32.4 deg in SOFT.
+   d. a, with RBN split into RBNA (a quarter) and RBNB (three quarters) and
+      RBNB shorted by the switch MBNS outside ON (schematic core): the
+      overshoot sense then sees a quarter of the ramp's coupling, while the
+      senses stay biased for the zero. SOFT margins of 61.0, 65.2 and 49.5
+      deg at typical, slow and fast and 0.1 mA, 65.0 deg at slow and 20 mA
+      and 56.6 deg at fast and 5 mA; wake-ups at slow in 4.03 us (5 mA) and
+      4.22 us (20 mA), at fast and 0.1 mA in 3.46 us; re-wake in 3.39 us at
+      typical with a 1.2009 V peak and 3.78 us at slow. A third in place of
+      a quarter gave 4.40 us at slow and 20 mA.
+
+   d is built: MBPE and MBNE follow amp_en, RBNA and RBNB (60.75 and 182.25
+   um, 243 um in ON as before) with MBNS on full_drive_b. In ON nothing
+   changes but MBNS's junction on sense_n. No row bounds the SOFT margin;
+   the wake-up and re-wake rows judge its effect.
 
 2. Bias cell and level shifter
 ==============================
@@ -586,6 +630,56 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    function_step, function_release and rewake finished at every corner
    (signoff sim of the four benches, run folders /tmp/runs/f5_*, not kept).
 
+3.18 A stall that came and went between two builds
+   The clean-clone CI run of commit 5886139 stopped on "timestep too small"
+   in function_step at slow (5.32 us, node clk), a run that finished here on
+   the same commit (signoff sim, /tmp/work/fs_slow, not kept). Two
+   extractions of one GDS by Magic gave the same devices and capacitors
+   but the capacitors in another order, and ngspice's steps follow the
+   order of the elements, so each build of the layout re-drew which macro
+   run stalls. scripts/merge_fingers.py now writes the capacitors sorted by
+   their nets and value, and two builds give the same netlist byte for byte.
+   With the sorted netlist the whole signoff run of signoff/ldo.toml stopped
+   in two runs, the wake-up and quiescent runs at typical and 0.1 mA, both at
+   1.774 us on node vin, inside the ringing soft-start of note 1.26 (run of
+   commit 5886139 with the sorted merge, build/signoff/ldo, not kept).
+
+   Solver and tolerance, on a copy of the wake-up run at typical (/tmp/work/
+   klu, not kept): KLU in place of Sparse gave settling in 3.77803 us
+   against 3.77801 us and pgood at the same 5.20144 us, in 337 s against
+   383 s; signoff/ldo.toml now asks for KLU. reltol of 1e-3 took 191 s with
+   the same figures to 0.001 us, but in six copies of the wake-up and
+   re-wake decks with the core of note 1.26 three stopped on "timestep too
+   small", and in ten copies of one of them with other options (gmin,
+   cshunt, itl4, chgtol, trtol, the solver, the clock's drive and edges)
+   five stopped, each at another time (the core's schematic in all of
+   them); reltol stays at 1e-4.
+
+   The first whole run with KLU (signoff run of signoff/ldo.toml on the
+   core of note 1.26, build/signoff/ldo, not kept) measured no output noise:
+   ngspice stops .noise with "Noise simulation is not (yet) supported with
+   'option KLU'", and the stretch row, which gates nothing, read "not
+   measured". benches/noise.sp now sets `.option sparse` after the
+   configuration's options; a copy of its run at typical and 20 mA gives
+   40.48 uV (/tmp/work/nz, not kept). That whole run stopped in no run, and
+   its spec check took 1530 s against 1814 s with Sparse.
+
+3.19 Sequencer flip-flops that changed state in one step
+   In the same whole run the 5 mA wake-up at typical settled in 4.92 us and
+   asserted pgood at 6.20 us, against 3.82 to 3.85 us and 5.20 us at 0.1
+   and 20 mA. A copy that saves the sequencer's nodes (/tmp/work/ac/p_seq,
+   not kept) shows en_sync_0 falling from 1.2 V to 0 and two bits of the
+   counter changing between two time points 1.18 ns apart, at 1.136 us,
+   with clk, en and reset_n steady: the solver moved a latch to its other
+   stable state. BIAS then ran twice and SOFT began 1 us late. A latch node
+   of a few fF moves a charge of a few fC, below chgtol (10 fC), so the
+   truncation error never rejects such a step. With chgtol at 1 fC the same
+   run gave 3.84 us and 5.20 us with the sequence on time, but took about
+   45 % longer, and so did a function run (/tmp/work/ac/chg, not kept);
+   with CI near its time limit chgtol stays at its default. The row
+   wakeup_time is met either way (4.92 us against 5 us), and the jump is
+   on signoff/pending (sequencer_state_jump).
+
 4. Power good
 =============
 
@@ -648,6 +742,39 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    there was not separated. It was the bound against the pull-up's brake
    (note 1.25): with three times the bound the 20 mA wake-up at slow settles
    in 4.16 us (clean-clone CI run of commit b0c332b, core extracted).
+
+4.10 power_good high for about 1 us after its enable (open, no row)
+   In the probes of note 1.26, power_good rose 0.64 to 0.81 us after
+   bias_en and fell again about 1 us later, with the output still below
+   0.6 V: from 1.243 to 2.189 us in the re-wake at typical (en at 0.5 us)
+   and from 1.413 to 2.473 us in the 5 mA wake-up at slow (en at 0.2 us).
+   In a DC sweep of the output from 0 to 1.3 V with the detector enabled
+   (a copy of the power_good deck at typical, /tmp/work/pg, not kept) it is
+   low up to 1.15 V, so this is the comparator starting up, not its
+   threshold. The sequencer passes it through its synchronizer during BIAS,
+   but SOFT cannot end before its 24th cycle, 2.4 us after SOFT begins
+   and about 1.7 us after the glitch ends, so no wake-up run hands over on
+   it. An output held low (an overload) would reach SOFT's end with
+   power_good low. The glitch is not removed, and no bench bounds it.
+
+4.11 pgood late at slow with a 50 kOhm reference source (open)
+   With the core of note 1.26 the wake-up at slow with 50 kOhm settles in
+   4.87 us and asserts pgood at 6.20 us (whole signoff run of that core);
+   with 10 kOhm the same corner gives 4.04 and 5.80 us. After the output
+   reaches its band, the detector takes most of the time: it compares
+   through a 160 um wide pair whose drain, with the mirror and MN3's gate,
+   slews on the small current of a few millivolts of overdrive (about 1.3
+   us at slow, row power_good_delay), then the synchronizer (two edges),
+   the switch to ON and the deglitch (four edges) follow. One attempt: the
+   deglitch cut to two edges (GOOD_CYCLES = 2, a copy of the run with the
+   sequencer synthesized again, /tmp/work/ac/att1, not kept) gave 6.0019
+   us, 2 ns over the row, and is not kept, since it halves the filter on a
+   power_good glitch for nothing. The 50 kOhm source also slows the
+   soft-start by 0.8 us, since it adds to the soft-start resistor (about 100
+   kOhm). The fixes left are a detector that is faster at small overdrive
+   (a cascode between the pair and the mirror, at the same current) and a
+   soft-start resistor large against the source; neither was tried. The
+   low-edge part of note 4.8 waits on the same detector.
 
 5. Layout
 =========

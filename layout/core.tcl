@@ -455,7 +455,8 @@ row passives {
     {CZ    cmim    {21}            {drive zero}}
     {RBP   rppd    {0.5 40.5 12}   {bias_p sense_p vss}}
     {CSP   cmim    {40}            {vout sense_p}}
-    {RBN   rppd    {0.5 40.5 6}    {bias_n sense_n vss}}
+    {RBNA  rppd    {0.5 30.375 2}  {bias_n mid_n vss}}
+    {RBNB  rppd    {0.5 30.375 6}  {mid_n sense_n vss}}
     {CSN   cmim    {40}            {vout sense_n}}
 }
 
@@ -497,7 +498,7 @@ row sink {
     {MAP   pmos {4 0.5 3}      {boost sense_p vin vin}}
     {MGP   pmos {4 0.5 24}     {gsink sense_p vin vin}}
     {MBP2  pmos {4 0.5 20}     {bias_p bias_p vin vin}}
-    {MBPE  nmos {1 0.45 1}     {bias_p full_drive fast_on_p vss}}
+    {MBPE  nmos {1 0.45 1}     {bias_p amp_en fast_on_p vss}}
     {MBP1  nmos {1 0.45 1}     {fast_on_p limit_ref vss vss}}
 } 64.0
 
@@ -506,7 +507,8 @@ row source {
     {MR    pmos {2 2 5}        {limit_ref ibias_buf vin vin}}
     {MLD   nmos {1 0.45 5}     {limit_ref limit_ref vss vss}}
     {MPS   pmos {2 2 5}        {preset ibias_buf vin vin}}
-    {MBNE  pmos {1 0.45 1}     {bias_n full_drive_b fast_on_n vin}}
+    {MBNE  pmos {1 0.45 1}     {bias_n amp_en_b fast_on_n vin}}
+    {MBNS  nmos {1 0.45 1}     {mid_n full_drive_b sense_n vss}}
     {MBN1  pmos {2 2 1}        {fast_on_n ibias_buf vin vin}}
     {MAD   pmos {4 0.5 1}      {tail_n tail_n vin vin}}
     {MAM   pmos {4 0.5 1}      {boost tail_n vin vin}}

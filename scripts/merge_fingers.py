@@ -9,6 +9,12 @@ source and drain nets, in either order. Each merged instance takes the mean of
 its fingers' junction areas and perimeters on each of its two nets, so that m
 times them gives the sum that the fingers had there. Every other line is kept.
 
+Magic writes the parasitic capacitors in an order that changes from one
+extraction of the same GDS to the next, and ngspice's time steps follow the
+order of the elements, so a changing order made a stall in a transient come
+and go between two builds of one commit. The capacitors are written sorted by
+their pair of nets and value, and numbered in that order.
+
 Every MOS instance gets pre_layout=0: the kit's model otherwise adds its own
 estimate of the fringe and overlap capacitance, which the extraction already
 holds.
@@ -89,6 +95,28 @@ def merge(lines):
     return output, fingers, len(groups)
 
 
+def parse_capacitor(line):
+    """(nets sorted, value, its text, rest) of a two-terminal capacitor line, or None."""
+    fields = line.split()
+    if not fields or fields[0][:1] not in "Cc":
+        return None
+    if len(fields) < 4:
+        raise ValueError(f"unparsed capacitor: {line}")
+    first, second = sorted(fields[1:3])
+    return first, second, number(fields[3]), fields[3], " ".join(fields[4:])
+
+
+def sort_capacitors(lines):
+    """The lines with the capacitors sorted and renumbered C0, C1, ... in the
+    places that the capacitors held."""
+    places = [k for k, line in enumerate(lines) if parse_capacitor(line) is not None]
+    capacitors = sorted(parse_capacitor(lines[k]) for k in places)
+    output = list(lines)
+    for index, (place, (first, second, _, text, rest)) in enumerate(zip(places, capacitors)):
+        output[place] = " ".join(word for word in (f"C{index}", first, second, text, rest) if word)
+    return output
+
+
 def main(arguments):
     if len(arguments) != 3:
         print("usage: merge_fingers.py EXTRACTED.spice PORTS_FROM.spice OUT.spice", file=sys.stderr)
@@ -111,6 +139,7 @@ def main(arguments):
         return 1
     try:
         merged, fingers, devices = merge(lines)
+        merged = sort_capacitors(merged)
     except ValueError as error:
         print(f"merge_fingers: {source}: {error}", file=sys.stderr)
         return 1

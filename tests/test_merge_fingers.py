@@ -96,3 +96,15 @@ def test_netlist_without_devices_fails(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text(".subckt core_flat\nC0 a b 1f\n.ends\n")
     assert run(source, CASES / "merge_fingers_ports.spice", tmp_path / "out.spice").returncode != 0
+
+
+def test_capacitors_sorted_whatever_the_input_order(tmp_path):
+    # Magic writes the same capacitors in another order on each extraction
+    lines = ["C0 b a 2f", "X9 a g b vss rppd l=1u", "C1 a c 0", "C2 a b 1f $ **FLOATING"]
+    shuffled = [lines[3], lines[1], lines[2], lines[0]]
+
+    def capacitors(result):
+        return [line for line in result if line.startswith("C")]
+
+    assert capacitors(merge_fingers.sort_capacitors(lines)) == ["C0 a b 1f $ **FLOATING", "C1 a b 2f", "C2 a c 0"]
+    assert capacitors(merge_fingers.sort_capacitors(shuffled)) == capacitors(merge_fingers.sort_capacitors(lines))

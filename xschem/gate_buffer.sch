@@ -251,7 +251,7 @@ N 290 860 420 860 {lab=bias_p}
 N 290 920 320 920 {lab=vss}
 N 320 920 320 1040 {lab=vss}
 N 320 1040 320 1100 {lab=vss}
-N 250 920 210 920 {lab=full_drive}
+N 250 920 210 920 {lab=amp_en}
 N 290 950 290 1010 {lab=fast_on_p}
 N 290 1040 320 1040 {lab=vss}
 N 290 1070 290 1100 {lab=vss}
@@ -312,8 +312,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {on in ON} 360 915 0 0 0.2 0.2 {layer=8}
-C {devices/lab_pin.sym} 210 920 0 0 {name=l22 sig_type=std_logic lab=full_drive}
+T {on with the amplifier,
+in SOFT and ON} 360 915 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 210 920 0 0 {name=l22 sig_type=std_logic lab=amp_en}
 C {devices/lab_wire.sym} 290 990 0 0 {name=l23 sig_type=std_logic lab=fast_on_p}
 C {sg13g2_pr/sg13_hv_nmos.sym} 270 1040 0 0 {name=MBP1
 l=0.45u
@@ -407,7 +408,7 @@ N 1790 760 1830 760 {lab=ibias_buf}
 N 1750 790 1750 830 {lab=fast_on_n}
 N 1750 860 1720 860 {lab=vin}
 N 1720 860 1720 760 {lab=vin}
-N 1790 860 1830 860 {lab=full_drive_b}
+N 1790 860 1830 860 {lab=amp_en_b}
 N 1750 890 1750 910 {lab=bias_n}
 N 1750 910 1750 930 {lab=bias_n}
 N 1750 930 1750 950 {lab=bias_n}
@@ -417,7 +418,15 @@ N 1810 930 1750 930 {lab=bias_n}
 N 1750 1010 1750 1100 {lab=vss}
 N 1750 980 1720 980 {lab=vss}
 N 1720 980 1720 1100 {lab=vss}
-N 2070 910 2180 910 {lab=sense_n}
+N 2070 910 2080 910 {lab=mid_n}
+N 2080 910 2090 910 {lab=mid_n}
+N 2150 910 2180 910 {lab=sense_n}
+N 2080 910 2080 960 {lab=mid_n}
+N 2080 1020 2080 1040 {lab=sense_n}
+N 2080 1040 2180 1040 {lab=sense_n}
+N 2180 1040 2180 910 {lab=sense_n}
+N 2040 990 2010 990 {lab=full_drive_b}
+N 2080 990 2110 990 {lab=vss}
 N 2180 910 2300 910 {lab=sense_n}
 N 2180 880 2180 910 {lab=sense_n}
 N 2180 820 2180 790 {lab=vout}
@@ -492,8 +501,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {on in ON} 1640 850 0 0 0.2 0.2 {layer=8}
-C {devices/lab_pin.sym} 1830 860 2 0 {name=l35 sig_type=std_logic lab=full_drive_b}
+T {on with the amplifier,
+in SOFT and ON} 1640 850 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1830 860 2 0 {name=l35 sig_type=std_logic lab=amp_en_b}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1770 980 0 1 {name=MBN2
 l=0.5u
 w=2u
@@ -506,17 +516,41 @@ T {2 uA diode, 1:5
 into MUN (10 uA)
 for a fast gsrc} 1820 960 0 0 0.2 0.2 {layer=8}
 C {devices/lab_wire.sym} 1920 910 0 0 {name=l36 sig_type=std_logic lab=bias_n}
-C {sg13g2_pr/rppd.sym} 2040 910 3 0 {name=RBN
+C {sg13g2_pr/rppd.sym} 2040 910 3 0 {name=RBNA
 w=0.5u
-l=243u
+l=60.75u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {half the RBP
-time constant} 2000 925 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2120 910 3 0 {name=RBNB
+w=0.5u
+l=182.25u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {RBNA + RBNB: half the
+RBP time constant in ON} 1990 850 0 0 0.2 0.2 {layer=8}
+C {devices/lab_wire.sym} 2080 935 3 0 {name=l60 sig_type=std_logic lab=mid_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 990 0 0 {name=MBNS
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {shorts RBNB outside ON:
+a quarter of the ramp's
+brake in SOFT, with the
+fast path's zero kept} 1900 1055 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 2010 990 0 0 {name=l61 sig_type=std_logic lab=full_drive_b}
+C {devices/lab_pin.sym} 2110 990 2 0 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2180 850 0 0 {name=CSN
 model=cap_cmim
 w=40u

@@ -135,7 +135,7 @@ this release write no waveform file.
 The regulation core (error amplifier, gate buffer and divider) is drawn by
 layout/core.tcl in Magic with the kit's device generators, in seven rows
 joined by Metal4 tracks and Metal5 columns whose places the script sets. It
-measures 235.2 by 214.8 um, 50,522 um2, and passes the kit's DRC and LVS in
+measures 239.7 by 217.2 um, 52,068 um2, and passes the kit's DRC and LVS in
 signoff/core.toml. The macro's runs in signoff/ldo.toml simulate it
 extracted by layout/extract.tcl, with the parallel fingers of each device
 merged into one instance by scripts/merge_fingers.py (design notes 3.16).
