@@ -178,7 +178,7 @@ of 1 to 50 kOhm, and the wake-up bench runs at both ends.
 5. Performance
 ==============
 
-The figures below are from the clean-clone CI run of commit b0c332b, with
+The figures below are from the clean-clone CI run of commit a91055d, with
 the regulation core extracted and the other blocks as schematics with
 junction areas and estimated wire loads,
 at the three corners of the specification: typical (tt, 1.8 V, 27 C), slow
@@ -189,53 +189,56 @@ loop gain at 10 kHz is printed by the stability bench beside the margin.
 ==================================  =========  ========  ========  =========
 Parameter                           Limit      Typical   Slow      Fast
 ==================================  =========  ========  ========  =========
-Output error, 10 mismatch draws     <= 3 %     0.28 %    0.26 %    0.44 %
+Output error, 10 mismatch draws     <= 3 %     0.54 %    0.48 %    0.70 %
 Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.17 %    0.13 %    0.22 %
-Phase margin, 0.1 mA                >= 45 deg  56.0 deg  60.2 deg  48.3 deg
-Crossover, 0.1 mA                              2.84 MHz  2.92 MHz  2.53 MHz
-Phase margin, 1 and 5 mA            >= 45 deg  53.2 deg  61.4 deg  47.7 deg
-Phase margin, 20 mA                 >= 45 deg  58.8 deg  70.1 deg  54.4 deg
-Crossover, 20 mA                               32.4 MHz  22.1 MHz  40.4 MHz
+Phase margin, 0.1 mA                >= 45 deg  55.8 deg  60.0 deg  48.2 deg
+Crossover, 0.1 mA                              2.84 MHz  2.91 MHz  2.53 MHz
+Phase margin, 1 and 5 mA            >= 45 deg  52.7 deg  61.0 deg  47.3 deg
+Phase margin, 20 mA                 >= 45 deg  58.4 deg  69.7 deg  53.9 deg
+Crossover, 20 mA                               32.3 MHz  22.1 MHz  40.2 MHz
 Loop gain at 10 kHz, 20 mA                     78.1 dB   59.0 dB   84.7 dB
-Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  127.9 mV  139.5 mV  122.1 mV
+Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  127.8 mV  139.5 mV  122.0 mV
 Peak after the step up              <= 1.32 V  1.204 V   1.201 V   1.206 V
 Peak after a release                <= 1.32 V  1.308 V   1.313 V   1.3205 V
 PSRR, 10 kHz, 20 mA                 >= 40 dB   53.0 dB   45.9 dB   53.4 dB
-Wake-up to 2 %, 5 mA                <= 5 us    3.78 us   4.09 us   3.50 us
-Wake-up peak, 5 mA                  <= 1.32 V  1.201 V   1.200 V   1.203 V
+Wake-up to 2 %, 5 mA                <= 5 us    4.92 us   4.04 us   3.50 us
+Wake-up peak, 5 mA                  <= 1.32 V  1.203 V   1.202 V   1.207 V
 Bias start-up                       <= 1 us    0.22 us   0.27 us   0.18 us
-Quiescent current, 0.1 mA           <= 400 uA  210.5 uA
-Quiescent current, 20 mA            <= 400 uA  295.4 uA
+Quiescent current, 0.1 mA           <= 400 uA  215.4 uA
+Quiescent current, 20 mA            <= 400 uA  301.9 uA
 Powered-down current                <= 2 uA                        1.56 uA
 Output noise, 10 Hz to 100 kHz      <= 80 uV   40.5 uV   38.8 uV   44.4 uV
 ==================================  =========  ========  ========  =========
 
-The 0.1 and 20 mA wake-ups settle in 3.45 to 4.16 us at every corner, and
-with the reference's source at 1 and 50 kOhm in at most 4.78 us.
+The 5 mA wake-up at typical (4.92 us) carries a jump of the solver in the
+sequencer's flip-flops that started SOFT 1 us late; the same run with a
+finer charge tolerance settles in 3.84 us (design notes 3.19). The 0.1 and
+20 mA wake-ups settle in 3.50 to 4.22 us at every corner, and with the
+reference's source at 1 and 50 kOhm in at most 4.87 us.
 
 The whole circuit, with the sequencer on the kit's standard-cell transistors,
 runs as four scenarios: a wake at 0.1 mA and a ramp to 5 mA (function), a
 wake at 5 mA and a ramp to 20 mA (function_step), a wake at 20 mA, a ramp to
 0.1 mA and sleep (function_release), and a re-wake of a half-charged domain
 (rewake). The worst output error while pgood is high, leaving out 0.5 us
-after each ramp, is given below, from the clean-clone CI run of commit
-b0c332b.
+after each ramp, is given below, from the same run.
 
 =================  ========  ========  ========
 Run                Typical   Slow      Fast
 =================  ========  ========  ========
-function           0.11 %    0.02 %    0.72 %
-function_step      0.07 %    0.11 %    0.33 %
-function_release   0.78 %    1.61 %    0.90 %
-rewake             3.40 %    0.91 %    1.04 %
+function           0.10 %    0.02 %    0.24 %
+function_step      0.04 %    0.09 %    0.21 %
+function_release   0.64 %    1.07 %    0.77 %
+rewake             0.10 %    0.22 %    0.22 %
 =================  ========  ========  ========
 
-The re-wake error at typical follows a late disturbance of the wake-up
-that lifts the output to 1.273 V (design notes 1.23), and is pending.
-function_release at slow and fast was not reached by the stopped CI run.
+The re-wake settles in 3.41, 3.80 and 2.97 us (typical, slow, fast) with
+peaks of at most 1.204 V, now that the soft-start loop has the fast path's
+zero (design notes 1.26).
 
-The loop gain and load step below are from the clean-clone CI run of commit
-b0c332b at typical, with the core extracted. The function scenario below is
+The loop gain and load step below are from the signoff run of
+signoff/ldo.toml made on the same netlists before that CI run (the same
+values), at typical, with the core extracted. The function scenario below is
 still the first cut's single run of 23.5 us, because the function benches of
 this release write no waveform file.
 
@@ -349,17 +352,21 @@ This release has the open items below. Each is a row of signoff/pending,
 which CI prints.
 
 - The output peaks 0.5 mV above 1.32 V after a 20 to 1 mA release at the
-  fast corner (clean-clone CI run of commit b0c332b, core extracted): the pass gate couples through Cz into the driver, and the
-  pull-up is in triode at the peak (design notes 1.21).
+  fast corner (clean-clone CI run of commit a91055d, core extracted), and
+  1.337 V at the crossing ss, 2.0 V, 105 C:
+  the pass gate couples through Cz into the driver, and the pull-up is in
+  triode at the peak (design notes 1.21).
 - The fast path's pull-up rests at a current that follows the bias cell's,
   so the idle current at fast is above the project's own limits of 250 uA
   at 0.1 mA and 400 uA at 20 mA (design notes 1.22). The specification's
   quiescent limit, at typical, is met.
-- The re-wake of a half-charged domain at typical peaks at 1.273 V late in
-  the wake-up, settles in 5.05 us and is 3.40 % off with pgood high (the
-  same run; design notes 1.23).
 - With a 50 kOhm reference source at slow, and for a part at the low edge
-  of the accuracy window, pgood asserts after more than 6 us.
+  of the accuracy window, pgood asserts after more than 6 us (design notes
+  4.11), and at the crossing ss, 2.0 V, 105 C a 50 kOhm source slows the
+  wake-up to 5.07 us (design notes 6.2).
+- power_good reads high for about 1 us after it is enabled, during BIAS;
+  SOFT cannot end within that time, so no wake-up hands over on it (design
+  notes 4.10).
 - power_good sees under-voltage only, so pgood stays high through the tail
   of a release overshoot.
 - At 0.1 mA the loop is conditionally stable: the phase of T comes within 4

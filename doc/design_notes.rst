@@ -412,7 +412,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
       58.9 deg in SOFT at typical and 0.1 mA, and the re-wake at typical
       settled in 3.36 us with a 1.2009 V peak. But the overshoot
       sense, now biased in SOFT, brakes the rising output much harder (note
-      1.25): at slow the wake-up settled in 4.91 us at 5 mA and 5.35 us at
+      1.25): at slow the wake-up settled in 4.91 us at 5 mA and 5.32 us at
       20 mA.
    b. MBPE alone on with the amplifier: the droop side's rest sink (20.6
       uA) exceeds MF's 20 uA with MUS off, and the operating point lost
@@ -662,7 +662,11 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    measured". benches/noise.sp now sets `.option sparse` after the
    configuration's options; a copy of its run at typical and 20 mA gives
    40.48 uV (/tmp/work/nz, not kept). That whole run stopped in no run, and
-   its spec check took 1530 s against 1814 s with Sparse.
+   its spec check took 1530 s against 1814 s with Sparse. The clean-clone CI
+   run of commit a91055d, with the noise bench on Sparse, gave the same
+   values in every other row, took 24 min 1 s in all (1412 s in the macro's
+   spec check, with signoff/core.toml run beside it), and its longest run
+   took 6.1 min with eight at a time.
 
 3.19 Sequencer flip-flops that changed state in one step
    In the same whole run the 5 mA wake-up at typical settled in 4.92 us and
@@ -847,7 +851,52 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    highest 1.2005 V and 1.91 mV (1.2063 V at mean plus 3 sigma). No sample
    is above 3 %.
 
-6.2 Corner crossings (partial)
+   make mismatch on commit a91055d, with the core of note 1.26 on its
+   merged extraction (build/mismatch/run, not kept): the error's mean is
+   0.187 % and its sigma 0.125 %, so mean plus 3 sigma is 0.562 %, and the
+   worst sample is 0.539 %. The lowest output has a mean of 1.2005 V and a
+   sigma of 2.43 mV (1.1932 V at mean less 3 sigma), the highest 1.2009 V
+   and 2.43 mV (1.2082 V at mean plus 3 sigma). No sample is above 3 %.
+   The core has two devices more than on commit b0c332b, so the same seeds
+   need not give the same parts (not checked), and the two runs are read
+   as two draws of 50.
+
+6.2 Corner crossings
+   make crossings with JOBS=8 on the netlists of commit a91055d (core of
+   note 1.26 extracted, the other blocks schematic, nominal devices;
+   build/crossings, not kept) ran all six benches at all six crossings in
+   38 min, and no run stopped. Misses: the release peak at ss, 2.0 V, 105 C
+   (1.337 V) and at ff, 1.6 V, 105 C (1.330 V), as at fast (note 1.21); and
+   with a 50 kOhm reference source pgood at ss, 1.6 V, -20 C (6.20 us, as
+   at slow, note 4.11) and, at ss, 2.0 V, 105 C, the wake-up (5.07 us) and
+   pgood (still low at the end of the 7 us run). There the output was still
+   rising at the end of the run, from 1.1945 to 1.1977 V over its last
+   0.5 us: the soft-start resistor (res wcs, 105 C) and the 50 kOhm source
+   in series set a slower ramp than at slow; no node inside the core was
+   saved, so this is read from the output alone. By crossing:
+
+   - ss, 2.0 V, 105 C: bias start-up 0.229 us, error 0.126 %, margins 52.7
+     to 75.8 deg, undershoot 148.3 mV, release peak 1.337 V, wake-up 4.15
+     to 4.35 us (5.07 us with 50 kOhm) with peaks up to 1.210 V, quiet
+     0.017 mV peak to peak and 228.5 and 313.1 uA idle at 0.1 and 20 mA.
+   - ss, 1.6 V, -20 C: 0.267 us, 0.049 %, 60.0 to 73.1 deg, 139.5 mV,
+     1.313 V, wake-up 3.93 to 4.87 us (peaks up to 1.208 V), pgood 6.20 us
+     with 50 kOhm, 0.004 mV, 148.4 and 243.3 uA.
+   - ff, 1.6 V, 105 C: 0.169 us, 0.191 %, 46.1 to 72.8 deg, 137.6 mV,
+     1.330 V, wake-up 3.37 to 4.26 us (peaks up to 1.209 V), 0.022 mV,
+     275.3 and 371.8 uA.
+   - ff, 1.6 V, -20 C: 0.203 us, 0.077 %, 53.5 to 74.4 deg, 111.2 mV,
+     1.292 V, wake-up 3.28 to 4.09 us (peaks up to 1.208 V), 0.004 mV,
+     209.6 and 300.9 uA.
+   - tt, res wcs, cap bcs: 0.227 us, 0.074 %, 52.3 to 74.5 deg, 131.7 mV,
+     1.309 V, wake-up 3.65 to 4.41 us (peaks up to 1.211 V), 0.006 mV,
+     186.3 and 272.3 uA.
+   - tt, res bcs, cap wcs: 0.204 us, 0.094 %, 53.8 to 75.8 deg, 123.5 mV,
+     1.307 V, wake-up 3.66 to 4.64 us (peaks up to 1.208 V), 0.004 mV,
+     243.0 and 330.0 uA.
+
+   The earlier, partial runs on older cores follow.
+
    make crossings on commit e380b69 (build/crossings, not kept) ran the
    first crossing, ss at 2.0 V and 105 C with res and cap wcs and vddl at
    1.08 V, through four of its six benches before it was stopped to free

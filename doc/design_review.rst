@@ -189,9 +189,10 @@ results table of the README.
      - The whole-circuit scenario runs as four benches (function,
        function_step, function_release and rewake), and the macro benches
        simulate the core's extraction with its parallel fingers merged,
-       which halves their run time (design notes 3.16).
-     - .ci/run on a clean clone; run times in the README (32 min 53 s for
-       commit b0c332b, pending row ci_time)
+       which halves their run time (design notes 3.16), with the KLU
+       solver (design notes 3.18); CI runs both configurations at once.
+     - .ci/run on a clean clone; run times in the README (24 min 1 s for
+       commit a91055d, longest run 6.1 min with eight at a time)
    * - R3-8
      - regulation, stability, psrr and noise reach their operating point
        only through the transient fallback.
@@ -218,11 +219,13 @@ results table of the README.
      - Wake-up overshoot at fast, and a soft-start that depends on the
        reference's source.
      - medium
-     - The wake-up peak at fast is 1.203 V at 5 mA with the class-AB core
-       and the soft-start bound of design notes 1.25. The soft-start RC
-       (about 100 kOhm and 5 pF) is in series with the reference's source,
-       so the wake-up is stated for a source of 1 to 50 kOhm and run at both
-       ends, where it settles within 4.8 us; pgood asserts late at slow with
+     - The wake-up peak at fast is 1.207 V at 5 mA with the class-AB core,
+       the soft-start bound of design notes 1.25 and the soft-start loop's
+       zero of design notes 1.26. The soft-start RC (about 100 kOhm and
+       5 pF) is in series with the reference's source, so the wake-up is
+       stated for a source of 1 to 50 kOhm and run at both ends, where it
+       settles within 4.87 us; pgood asserts late at slow with 50 kOhm, and
+       at the crossing ss, 2.0 V, 105 C the wake-up takes 5.07 us with
        50 kOhm (pending).
      - Row wakeup_overshoot; project rows wakeup_time_reference,
        wakeup_overshoot_reference and pgood_assert_wakeup

@@ -535,7 +535,7 @@ b=0
 m=1
 }
 T {RBNA + RBNB: half the
-RBP time constant in ON} 1990 850 0 0 0.2 0.2 {layer=8}
+RBP time constant in ON} 1870 855 0 0 0.2 0.2 {layer=8}
 C {devices/lab_wire.sym} 2080 935 3 0 {name=l60 sig_type=std_logic lab=mid_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2060 990 0 0 {name=MBNS
 l=0.45u
@@ -546,9 +546,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {shorts RBNB outside ON:
-a quarter of the ramp's
-brake in SOFT, with the
-fast path's zero kept} 1900 1055 0 0 0.2 0.2 {layer=8}
+the SOFT ramp sets a quarter
+of the offset on sense_n,
+and the fast path's zero
+stays} 1880 1055 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 2010 990 0 0 {name=l61 sig_type=std_logic lab=full_drive_b}
 C {devices/lab_pin.sym} 2110 990 2 0 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2180 850 0 0 {name=CSN

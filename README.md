@@ -33,28 +33,33 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table below gives each row of the specification and of the project's
-own review with its worst figure at each corner, on the regulation core as
-extracted from its layout and the other blocks as schematics. Every figure
-is from the clean-clone CI run of commit b0c332b. Corners are typical (tt,
-1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). Rows with
-mismatch samples give the worst sample, or the 3-sigma bound where the row
-is statistical. Rows marked pending are listed in signoff/pending with their
-reasons.
+The table below gives each row of the specification and of the project's own
+review with its worst figure at each corner, on the regulation core as
+extracted from its layout and the other blocks as schematics. Every figure is
+from the clean-clone CI run of commit a91055d, whose values are the same as
+those of the signoff run made before it on the same netlists, except the
+output noise, which that run did not measure (design notes 3.18). Corners are
+typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105
+C). Rows with mismatch samples give the worst sample, or the 3-sigma bound
+where the row is statistical. Rows marked pending are listed in
+signoff/pending with their reasons. wakeup_time at typical (4.923 us) carries
+a jump of the solver in the sequencer's flip-flops that delayed that run's
+sequence by 1 us; the same run with a finer charge tolerance settles in 3.84
+us (design notes 3.19).
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| vout_accuracy | at most 3 % | 0.2762 | 0.2646 | 0.4442 | met |
+| vout_accuracy | at most 3 % | 0.5393 | 0.481 | 0.7019 | met |
 | vout_accuracy_range | at most 3 % | 0.1651 | 0.1256 | 0.224 | met |
-| function_typical | at most 3 % | 0.1062 |  |  | met |
-| function_corners | at most 3 % | 0.1062 | 0.02423 | 0.7229 | met |
-| phase_margin | at least 45 deg | 55.97 | 60.18 | 48.33 | met |
+| function_typical | at most 3 % | 0.1011 |  |  | met |
+| function_corners | at most 3 % | 0.1011 | 0.01941 | 0.2354 | met |
+| phase_margin | at least 45 deg | 55.81 | 60.03 | 48.18 | met |
 | bias_startup | at most 1 us | 0.2168 | 0.2672 | 0.1819 | met |
-| undershoot | at most 150 mV | 127.9 | 139.5 | 122.1 | met |
-| wakeup_time | at most 5 us | 3.778 | 4.093 | 3.503 | met |
-| wakeup_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.203 | met |
+| undershoot | at most 150 mV | 127.8 | 139.5 | 122 | met |
+| wakeup_time | at most 5 us | 4.923 | 4.044 | 3.496 | met |
+| wakeup_overshoot | at most 1.32 V | 1.203 | 1.202 | 1.207 | met |
 | psrr | at least 40 dB | 53.05 | 45.93 | 53.38 | met |
-| quiescent_current | at most 400 uA | 295.4 |  |  | met |
+| quiescent_current | at most 400 uA | 301.9 |  |  | met |
 | powerdown_current | at most 2 uA |  |  | 1.564 | met |
 | output_noise | at most 80 uV | 40.49 | 38.75 | 44.38 | stretch, met |
 | model_undershoot | at most 15 % |  |  |  | not built |
@@ -63,45 +68,45 @@ reasons.
 | flow_routing | at most 0 |  |  |  | not built |
 | flow_setup | at least 0 ns |  |  |  | not built |
 | flow_hold | at least 0 ns |  |  |  | not built |
-| wakeup_time_load_ends | at most 5 us | 3.798 | 4.16 | 3.517 | met |
-| wakeup_overshoot_load_ends | at most 1.32 V | 1.213 | 1.212 | 1.212 | met |
-| rewake_time | at most 5 us | 5.046 | 4.284 | 3.21 | pending |
-| rewake_overshoot | at most 1.32 V | 1.273 | 1.206 | 1.207 | met |
-| phase_margin_mid_load | at least 45 deg | 53.17 | 61.38 | 47.7 | met |
+| wakeup_time_load_ends | at most 5 us | 3.85 | 4.215 | 3.514 | met |
+| wakeup_overshoot_load_ends | at most 1.32 V | 1.209 | 1.208 | 1.211 | met |
+| rewake_time | at most 5 us | 3.408 | 3.796 | 2.97 | met |
+| rewake_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.204 | met |
+| phase_margin_mid_load | at least 45 deg | 52.7 | 60.98 | 47.29 | met |
 | step_overshoot | at most 1.32 V | 1.204 | 1.201 | 1.206 | met |
-| release_recovery | at most 2 us | 0.1759 | 0.1931 | 0.1754 | met |
+| release_recovery | at most 2 us | 0.1755 | 0.1927 | 0.175 | met |
 | release_dip | at least 1.164 V | 1.198 | 1.198 | 1.198 | met |
-| release_overshoot | at most 1.32 V | 1.308 | 1.313 | 1.3205 | pending |
-| ramp_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.204 | met |
-| ramp_dip | at least 1.05 V | 1.153 | 1.144 | 1.164 | met |
-| ramp_overshoot_step | at most 1.32 V | 1.201 | 1.199 | 1.204 | met |
-| ramp_dip_step | at least 1.05 V | 1.177 | 1.162 | 1.187 | met |
-| function_step_error | at most 3 % | 0.07139 | 0.1086 | 0.3266 | met |
-| ramp_overshoot_release | at most 1.32 V | 1.252 | 1.254 | 1.255 | met |
-| ramp_dip_release | at least 1.05 V | 1.171 | 1.166 | 1.175 | met |
-| function_release_error | at most 3 % | 0.7834 | 1.611 | 0.8972 | met |
-| rewake_error | at most 3 % | 3.405 | 0.9101 | 1.036 | pending |
+| release_overshoot | at most 1.32 V | 1.308 | 1.313 | 1.321 | pending |
+| ramp_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.203 | met |
+| ramp_dip | at least 1.05 V | 1.173 | 1.163 | 1.176 | met |
+| ramp_overshoot_step | at most 1.32 V | 1.211 | 1.199 | 1.203 | met |
+| ramp_dip_step | at least 1.05 V | 1.17 | 1.174 | 1.19 | met |
+| function_step_error | at most 3 % | 0.03528 | 0.08833 | 0.2055 | met |
+| ramp_overshoot_release | at most 1.32 V | 1.25 | 1.252 | 1.253 | met |
+| ramp_dip_release | at least 1.05 V | 1.181 | 1.173 | 1.179 | met |
+| function_release_error | at most 3 % | 0.6403 | 1.071 | 0.7729 | met |
+| rewake_error | at most 3 % | 0.09852 | 0.2234 | 0.2241 | met |
 | pgood_band_wakeup | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_reference | at most 1.6 us | 0 | 0 | 0 | met |
-| pgood_band_function | at most 1.6 us | 0.049 | 0 | 0 | met |
+| pgood_band_function | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_step | at most 1.6 us | 0 | 0 | 0 | met |
-| pgood_band_release | at most 1.6 us | 0.142 | 0.162 | 0.162 | met |
-| pgood_band_rewake | at most 1.6 us | 0.078 | 0 | 0 | met |
+| pgood_band_release | at most 1.6 us | 0.135 | 0.152 | 0.153 | met |
+| pgood_band_rewake | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_edges | at most 1.6 us | 0 |  |  | met |
-| pgood_assert_wakeup | at most 6 us | 5.601 | 6.102 | 5.301 | pending |
+| pgood_assert_wakeup | at most 6 us | 5.701 | 6.202 | 5.201 | pending |
 | pgood_assert_edges | at most 6 us | 6.8 |  |  | pending |
-| wakeup_time_edges | at most 5 us | 3.783 |  |  | met |
-| wakeup_time_reference | at most 5 us | 4.522 | 4.782 | 4.248 | met |
-| wakeup_overshoot_reference | at most 1.32 V | 1.201 | 1.201 | 1.203 | met |
+| wakeup_time_edges | at most 5 us | 3.841 |  |  | met |
+| wakeup_time_reference | at most 5 us | 4.545 | 4.87 | 4.229 | met |
+| wakeup_overshoot_reference | at most 1.32 V | 1.203 | 1.202 | 1.207 | met |
 | vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001595 | met |
-| vddl_absent_current | at most 2 uA | 0.002493 | 0.001739 | 0.1274 | met |
-| accuracy_budget_low | at least 1.172 V | 1.196 | 1.195 | 1.197 | met |
-| accuracy_budget_high | at most 1.228 V | 1.205 | 1.205 | 1.208 | met |
-| quiet_output | at most 5 mV | 0.006 | 0.006 | 0.021 | met |
-| quiet_idle_light | at most 250 uA | 243.1 | 174.4 | 345.6 | pending |
-| quiet_idle_heavy | at most 400 uA | 329.9 | 269.7 | 431.5 | pending |
-| power_good_rise | at most 1.172 V | 1.17 | 1.169 | 1.169 | met |
-| power_good_fall | at least 1.164 V | 1.166 | 1.167 | 1.168 | met |
+| vddl_absent_current | at most 2 uA | 0.002495 | 0.001741 | 0.1274 | met |
+| accuracy_budget_low | at least 1.172 V | 1.192 | 1.191 | 1.194 | met |
+| accuracy_budget_high | at most 1.228 V | 1.211 | 1.21 | 1.213 | met |
+| quiet_output | at most 5 mV | 0.005 | 0.006 | 0.017 | met |
+| quiet_idle_light | at most 250 uA | 254 | 183.5 | 357 | pending |
+| quiet_idle_heavy | at most 400 uA | 341.9 | 279.9 | 444.3 | pending |
+| power_good_rise | at most 1.172 V | 1.17 |  |  | met |
+| power_good_fall | at least 1.164 V | 1.166 |  |  | met |
 | power_good_delay | at most 1300 ns | 1005 | 1285 | 680.4 | met |
 | power_good_current | at most 5 uA | 4.113 |  |  | met |
 | power_good_off_current | at most 0.05 uA |  |  | 0.0003101 | met |
@@ -110,7 +115,7 @@ reasons.
 The drawn core alone is judged in signoff/core.toml: DRC and LVS pass, the
 planted layout fault divider_fb_via fails LVS, and core_accuracy reads
 0.083 %, 0.049 % and 0.224 % (typical, slow, fast; core extracted, the other
-blocks schematic; clean-clone CI run of commit b0c332b), which signoff marks
+blocks schematic; clean-clone CI run of commit a91055d), which signoff marks
 as schematic while the other blocks have no layout (a pending tool row).
 
 The planted fault bias_no_startup (the bias cell's start-up device tied off)
@@ -118,9 +123,9 @@ makes bias_startup fail in the sign-off run, so the row catches it. The rows
 model_undershoot, logic_bench, logic_reset, flow_routing, flow_setup and
 flow_hold have nothing to measure yet.
 
-The loop gain and load step below are from the clean-clone CI run of
-commit b0c332b at typical, with the core extracted (the loop-gain and
-load-step plots of scripts/plots.py, with PLOT_RUNS naming that run). The
+The loop gain and load step below are from the signoff run of
+signoff/ldo.toml on the same netlists at typical, with the core extracted
+(`make plots`, drawn from that run's folder). The
 function scenario is still the first cut's, because the function benches of
 this release write no waveform file.
 
@@ -169,9 +174,9 @@ waveform file the function benches of this release do not write.
 `bash .ci/run` is what CI runs: it installs the packages it needs, builds
 everything from source, runs `make test`, then `signoff run` on every
 configuration, and prints signoff/pending. The clean-clone run of commit
-b0c332b took 32 min 53 s with an empty HOME, and its longest single run,
-function_release at typical, took 9.0 min with eight runs at a time on the
-8-core machine; no run was timed alone (pending row ci_time). While
+a91055d took 24 min 1 s with an empty HOME, and its longest single run,
+function_release at typical, took 6.1 min with eight runs at a time on the
+8-core machine; no run was timed alone on an idle machine. While
 designing, one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
@@ -202,27 +207,29 @@ that everything that failed is listed in signoff/pending.
 
 Everything not met or not built is listed in signoff/pending, which CI
 prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short
-(figures from the clean-clone CI run of commit b0c332b, core extracted,
+(figures from the clean-clone CI run of commit a91055d, core extracted,
 unless a line names another run):
 
 - The release peak at fast is 0.5 mV over its project row, and every size
   that lowered it cost the fast margin (design notes 1.21).
 - The pull-up's rest current follows the bias cell's, so the quiet bench's
-  idle current is over its project rows at fast (design notes 1.22).
-- The re-wake of a half-charged domain at typical peaks at 1.273 V late in
-  the wake-up, settles in 5.05 us and is 3.40 % off with pgood high (design
-  notes 1.23).
-- A part with a 50 kOhm reference source asserts pgood after 6.10 us at
+  idle current is over its project rows at fast, and one mismatch sample
+  is 4 uA over at typical (design notes 1.22).
+- A part with a 50 kOhm reference source asserts pgood after 6.20 us at
   slow, and a part at the low edge of the accuracy window asserts it after
-  the end of the 7 us run.
+  the end of the 7 us run: both wait on the power-good detector, which is
+  slow at a few millivolts of overdrive (design notes 4.8 and 4.11).
+- In one run the solver moved flip-flops of the sequencer to their other
+  state within one step; the rows still hold, and the finer charge
+  tolerance that removes it costs about 45 % more run time (design notes
+  3.19).
 - At 0.1 mA the phase of the loop gain comes within a few degrees of
   -180 near 200 kHz, where its magnitude is about 40 dB, so the loop is
   conditionally stable there (design notes 1.24).
-- CI takes 32 min 53 s against its 30 min aim.
-- `make crossings` ran every bench on this release at five of its six
-  crossings and only the start-up bench at the sixth (design notes 6.2). The release peak misses there as at
-  fast, and with a 50 kOhm reference source at ss, 2.0 V and 105 C the
-  output ends at 1.1925 V and pgood stays low.
+- `make crossings` ran every bench at all six crossings (design notes 6.2).
+  The release peak misses there as at fast, and with a 50 kOhm reference
+  source pgood is late at ss, 1.6 V, -20 C and the wake-up is late at ss,
+  2.0 V, 105 C.
 - signoff marks core_accuracy as schematic while the other blocks have no
   layout (a tool row), and its DRC passes an N+ area that reaches 44 um
   from a tie, which scripts/kit_rules.py fails (a tool row).
