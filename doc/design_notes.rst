@@ -666,7 +666,10 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    run of commit a91055d, with the noise bench on Sparse, gave the same
    values in every other row, took 24 min 1 s in all (1412 s in the macro's
    spec check, with signoff/core.toml run beside it), and its longest run
-   took 6.1 min with eight at a time.
+   took 6.1 min with eight at a time. The clean-clone CI run of commit
+   0d954ec, which changed only documents and a schematic comment, gave the
+   same values in every row and took 26 min 10 s (1533 s in the spec
+   check), so the time varies by about 2 min from run to run.
 
 3.19 Sequencer flip-flops that changed state in one step
    In the same whole run the 5 mA wake-up at typical settled in 4.92 us and
@@ -676,10 +679,12 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    counter changing between two time points 1.18 ns apart, at 1.136 us,
    with clk, en and reset_n steady: the solver moved a latch to its other
    stable state. BIAS then ran twice and SOFT began 1 us late. A latch node
-   of a few fF moves a charge of a few fC, below chgtol (10 fC), so the
-   truncation error never rejects such a step. With chgtol at 1 fC the same
-   run gave 3.84 us and 5.20 us with the sequence on time, but took about
-   45 % longer, and so did a function run (/tmp/work/ac/chg, not kept);
+   of a few fF moves a charge of a few fC, below chgtol (10 fC), which is
+   the likely reason that the truncation-error check let the step stand
+   (not traced in the solver). With chgtol at 1 fC the same run gave 3.84
+   us and 5.20 us with the sequence on time, but took about 45 % longer
+   than in the whole run, and so did a function run, with six to eight
+   runs at a time in both (/tmp/work/ac/chg, not kept);
    with CI near its time limit chgtol stays at its default. The row
    wakeup_time is met either way (4.92 us against 5 us), and the jump is
    on signoff/pending (sequencer_state_jump).
@@ -748,10 +753,11 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    in 4.16 us (clean-clone CI run of commit b0c332b, core extracted).
 
 4.10 power_good high for about 1 us after its enable (open, no row)
-   In the probes of note 1.26, power_good rose 0.64 to 0.81 us after
-   bias_en and fell again about 1 us later, with the output still below
-   0.6 V: from 1.243 to 2.189 us in the re-wake at typical (en at 0.5 us)
-   and from 1.413 to 2.473 us in the 5 mA wake-up at slow (en at 0.2 us).
+   In the probes of notes 1.26 and 3.19, power_good rose 0.54 to 0.81 us
+   after bias_en and fell again about 1 us later, with the output still
+   below about 0.7 V: from 1.243 to 2.189 us in the re-wake at typical (en
+   at 0.5 us) and from 1.413 to 2.473 us in the 5 mA wake-up at slow (en at
+   0.2 us, the core of attempt a of note 1.26).
    In a DC sweep of the output from 0 to 1.3 V with the detector enabled
    (a copy of the power_good deck at typical, /tmp/work/pg, not kept) it is
    low up to 1.15 V, so this is the comparator starting up, not its

@@ -173,10 +173,12 @@ matplotlib, in requirements.txt). It stops at the function plot, whose
 waveform file the function benches of this release do not write.
 `bash .ci/run` is what CI runs: it installs the packages it needs, builds
 everything from source, runs `make test`, then `signoff run` on every
-configuration, and prints signoff/pending. The clean-clone run of commit
-a91055d took 24 min 1 s with an empty HOME, and its longest single run,
-function_release at typical, took 6.1 min with eight runs at a time on the
-8-core machine; no run was timed alone on an idle machine. While
+configuration (all at once, each log printed in turn), and prints
+signoff/pending. The clean-clone run of commit a91055d took 24 min 1 s with
+an empty HOME, and its longest single run, function_release at typical,
+took 6.1 min with eight runs at a time on the 8-core machine; the run of
+commit 0d954ec (documents only) took 26 min 10 s with the same values. No
+run was timed alone on an idle machine. While
 designing, one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
