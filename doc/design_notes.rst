@@ -323,8 +323,11 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    m=10 gave 1.329 V at fast), and gating the preset path off in ON saved
    almost nothing at the worst sample. In the clean-clone CI run of commit
    b0c332b (core extracted) the worst sample at fast reads 345.6 uA at 0.1 mA and 431.5 uA at
-   20 mA, and every sample at typical is within 250 uA. Both rows are
-   pending.
+   20 mA, and every sample at typical is within 250 uA. With the core of
+   note 1.26 (clean-clone CI run of commit a91055d, core extracted) they
+   read 357.0 and 444.3 uA at fast, and one sample at typical 254.0 uA; the
+   core has two devices more, so the samples need not be the same parts.
+   Both rows are pending.
 
 1.23 Late disturbances of the wake-up at typical (closed by 1.26)
    The clean-clone CI run of commit e380b69 shows two at typical: in the re-
@@ -644,8 +647,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    1.774 us on node vin, inside the ringing soft-start of note 1.26 (run of
    commit 5886139 with the sorted merge, build/signoff/ldo, not kept).
 
-   Solver and tolerance, on a copy of the wake-up run at typical (/tmp/work/
-   klu, not kept): KLU in place of Sparse gave settling in 3.77803 us
+   Solver and tolerance, on a copy of the wake-up run at typical (core
+   extracted, the other blocks schematic; /tmp/work/klu, not kept): KLU in place of Sparse gave settling in 3.77803 us
    against 3.77801 us and pgood at the same 5.20144 us, in 337 s against
    383 s; signoff/ldo.toml now asks for KLU. reltol of 1e-3 took 191 s with
    the same figures to 0.001 us, but in six copies of the wake-up and
@@ -674,8 +677,9 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
 3.19 Sequencer flip-flops that changed state in one step
    In the same whole run the 5 mA wake-up at typical settled in 4.92 us and
    asserted pgood at 6.20 us, against 3.82 to 3.85 us and 5.20 us at 0.1
-   and 20 mA. A copy that saves the sequencer's nodes (/tmp/work/ac/p_seq,
-   not kept) shows en_sync_0 falling from 1.2 V to 0 and two bits of the
+   and 20 mA. A copy that saves the sequencer's nodes (core extracted, the
+   sequencer on its standard cells' transistors; /tmp/work/ac/p_seq, not
+   kept) shows en_sync_0 falling from 1.2 V to 0 and two bits of the
    counter changing between two time points 1.18 ns apart, at 1.136 us,
    with clk, en and reset_n steady: the solver moved a latch to its other
    stable state. BIAS then ran twice and SOFT began 1 us late. A latch node
@@ -759,7 +763,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    at 0.5 us) and from 1.413 to 2.473 us in the 5 mA wake-up at slow (en at
    0.2 us, the core of attempt a of note 1.26).
    In a DC sweep of the output from 0 to 1.3 V with the detector enabled
-   (a copy of the power_good deck at typical, /tmp/work/pg, not kept) it is
+   (a copy of the power_good deck at typical, schematic, /tmp/work/pg, not
+   kept) it is
    low up to 1.15 V, so this is the comparator starting up, not its
    threshold. The sequencer passes it through its synchronizer during BIAS,
    but SOFT cannot end before its 24th cycle, 2.4 us after SOFT begins
@@ -769,7 +774,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
 
 4.11 pgood late at slow with a 50 kOhm reference source (open)
    With the core of note 1.26 the wake-up at slow with 50 kOhm settles in
-   4.87 us and asserts pgood at 6.20 us (whole signoff run of that core);
+   4.87 us and asserts pgood at 6.20 us (clean-clone CI run of commit
+   a91055d, core extracted);
    with 10 kOhm the same corner gives 4.04 and 5.80 us. After the output
    reaches its band, the detector takes most of the time: it compares
    through a 160 um wide pair whose drain, with the mirror and MN3's gate,
@@ -833,6 +839,12 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    The first Metal5 columns passed 0.4 um from a MIM's bottom plate, which
    is Metal5 wider than 10 um, and the kit's DRC flagged the wide-line space
    of 0.6 um (M5.f). The columns keep 0.7 um from every MIM.
+
+5.9 Net label off its wire
+   The first drawing of MBNS and the split RBN (note 1.26) had the mid_n
+   label 5 units beside its wire: xschem exited with code 10 and named the
+   net net1. The label now sits on the wire, and the netlist names mid_n
+   (build/xschem/gate_buffer.spice).
 
 6. Mismatch and corner crossings
 ================================

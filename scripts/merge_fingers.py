@@ -109,8 +109,9 @@ def parse_capacitor(line):
 def sort_capacitors(lines):
     """The lines with the capacitors sorted and renumbered C0, C1, ... in the
     places that the capacitors held."""
-    places = [k for k, line in enumerate(lines) if parse_capacitor(line) is not None]
-    capacitors = sorted(parse_capacitor(lines[k]) for k in places)
+    parsed = [(k, parse_capacitor(line)) for k, line in enumerate(lines)]
+    places = [k for k, capacitor in parsed if capacitor is not None]
+    capacitors = sorted(capacitor for _, capacitor in parsed if capacitor is not None)
     output = list(lines)
     for index, (place, (first, second, _, text, rest)) in enumerate(zip(places, capacitors)):
         output[place] = " ".join(word for word in (f"C{index}", first, second, text, rest) if word)
