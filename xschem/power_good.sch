@@ -42,9 +42,7 @@ N -1000 -250 -1000 -230 {}
 N -1000 -170 -1000 -150 {}
 N -1000 -90 -1000 -70 {}
 N -1000 -10 -1000 10 {}
-N -1000 70 -1000 90 {}
 N -1000 150 -1000 170 {}
-N -1100 150 -1100 170 {}
 N -1100 70 -1100 90 {}
 N -1100 -10 -1100 10 {}
 N -1100 -90 -1100 -70 {}
@@ -75,9 +73,9 @@ N -80 -500 20 -500 {}
 N 20 -500 40 -500 {}
 N 40 -500 280 -500 {}
 N 280 -500 300 -500 {}
-N 300 -500 540 -500 {}
-N 540 -500 560 -500 {}
-N 560 -500 640 -500 {}
+N 300 -500 640 -500 {}
+N 640 -500 660 -500 {}
+N 660 -500 740 -500 {}
 N -100 -500 -100 -450 {}
 N 40 -500 40 -450 {}
 N 280 -500 280 -450 {}
@@ -109,116 +107,110 @@ N 340 -260 360 -260 {}
 N 340 -310 340 -260 {}
 N 120 -260 160 -260 {}
 N 400 -260 440 -260 {}
-N 200 -230 200 -180 {}
-N 200 -180 200 -140 {}
-N 360 -230 360 -190 {}
-N 360 -190 360 -140 {}
-N 240 -110 280 -110 {}
-N 280 -110 320 -110 {}
-N 200 -180 280 -180 {}
-N 280 -180 280 -110 {}
-N 200 -80 200 -20 {}
-N 360 -80 360 -20 {}
-N 180 -110 200 -110 {}
-N 180 -110 180 -20 {}
-N 360 -110 380 -110 {}
-N 380 -110 380 -20 {}
-N 540 -500 540 -290 {}
-N 540 -260 560 -260 {}
-N 560 -500 560 -260 {}
-N 360 -190 460 -190 {}
-N 460 -190 460 -110 {}
-N 460 -110 500 -110 {}
-N 540 -230 540 -190 {}
-N 540 -190 540 -140 {}
-N 540 -80 540 -20 {}
-N 540 -110 560 -110 {}
-N 560 -110 560 -20 {}
-N 540 -190 680 -190 {}
-N 680 -190 680 -140 {}
-N 680 -80 680 -20 {}
-N 680 -110 700 -110 {}
-N 700 -110 700 -20 {}
-N 100 -20 180 -20 {}
-N 180 -20 200 -20 {}
-N 200 -20 360 -20 {}
-N 360 -20 380 -20 {}
-N 380 -20 540 -20 {}
-N 540 -20 560 -20 {}
-N 560 -20 680 -20 {}
-N 680 -20 700 -20 {}
-N 700 -20 840 -20 {}
-N 840 -20 860 -20 {}
-N 860 -20 900 -20 {}
-N 680 -190 720 -190 {}
-N 720 -190 780 -190 {}
-N 780 -260 800 -260 {}
-N 780 -260 780 -190 {}
-N 780 -190 780 -110 {}
-N 780 -110 800 -110 {}
-N 840 -230 840 -190 {}
-N 840 -190 840 -140 {}
-N 840 -500 840 -290 {}
-N 640 -500 840 -500 {}
-N 840 -500 860 -500 {}
-N 860 -500 880 -500 {}
-N 840 -260 860 -260 {}
-N 860 -500 860 -260 {}
-N 840 -80 840 -20 {}
-N 840 -110 860 -110 {}
-N 860 -110 860 -20 {}
-N 840 -190 920 -190 {}
-N 920 -260 920 -190 {}
-N 920 -190 920 -110 {}
-N 960 -230 960 -190 {}
-N 960 -190 960 -140 {}
-N 960 -500 960 -290 {}
-N 880 -500 960 -500 {}
+N 200 -80 200 -40 {}
+N 360 -90 360 -40 {}
+N 240 -10 280 -10 {}
+N 280 -10 320 -10 {}
+N 200 -80 280 -80 {}
+N 280 -80 280 -10 {}
+N 200 20 200 80 {}
+N 360 20 360 80 {}
+N 180 -10 200 -10 {}
+N 180 -10 180 80 {}
+N 360 -10 380 -10 {}
+N 380 -10 380 80 {}
+N 640 -500 640 -290 {}
+N 640 -260 660 -260 {}
+N 660 -500 660 -260 {}
+N 640 -230 640 -90 {}
+N 640 -90 640 -40 {}
+N 640 20 640 80 {}
+N 640 -10 660 -10 {}
+N 660 -10 660 80 {}
+N 640 -90 780 -90 {}
+N 780 -90 780 -40 {}
+N 780 20 780 80 {}
+N 780 -10 800 -10 {}
+N 800 -10 800 80 {}
+N 100 80 180 80 {}
+N 180 80 200 80 {}
+N 200 80 360 80 {}
+N 360 80 380 80 {}
+N 640 80 660 80 {}
+N 660 80 780 80 {}
+N 780 80 800 80 {}
+N 800 80 940 80 {}
+N 940 80 960 80 {}
+N 960 80 1000 80 {}
+N 780 -90 820 -90 {}
+N 820 -90 880 -90 {}
+N 880 -260 900 -260 {}
+N 880 -260 880 -90 {}
+N 880 -90 880 -10 {}
+N 880 -10 900 -10 {}
+N 940 -230 940 -90 {}
+N 940 -90 940 -40 {}
+N 940 -500 940 -290 {}
+N 740 -500 940 -500 {}
+N 940 -500 960 -500 {}
 N 960 -500 980 -500 {}
-N 980 -500 1000 -500 {}
-N 960 -260 980 -260 {}
-N 980 -500 980 -260 {}
-N 960 -80 960 -20 {}
-N 900 -20 960 -20 {}
-N 960 -20 980 -20 {}
-N 980 -20 1000 -20 {}
-N 960 -110 980 -110 {}
-N 980 -110 980 -20 {}
-N 960 -190 1020 -190 {}
-N 720 -240 720 -190 {}
-N 1160 -340 1240 -340 {}
-N 1240 -340 1260 -340 {}
-N 1260 -340 1400 -340 {}
-N 1400 -340 1420 -340 {}
-N 1420 -340 1440 -340 {}
-N 1160 -20 1240 -20 {}
-N 1240 -20 1260 -20 {}
-N 1260 -20 1400 -20 {}
-N 1400 -20 1420 -20 {}
-N 1420 -20 1440 -20 {}
-N 1240 -340 1240 -290 {}
-N 1240 -260 1260 -260 {}
-N 1260 -340 1260 -260 {}
-N 1240 -80 1240 -20 {}
-N 1240 -110 1260 -110 {}
-N 1260 -110 1260 -20 {}
-N 1240 -230 1240 -190 {}
-N 1240 -190 1240 -140 {}
-N 1200 -260 1200 -190 {}
-N 1200 -190 1200 -110 {}
-N 1400 -340 1400 -290 {}
-N 1400 -260 1420 -260 {}
-N 1420 -340 1420 -260 {}
-N 1400 -80 1400 -20 {}
-N 1400 -110 1420 -110 {}
-N 1420 -110 1420 -20 {}
-N 1400 -230 1400 -190 {}
-N 1400 -190 1400 -140 {}
-N 1360 -260 1360 -190 {}
-N 1360 -190 1360 -110 {}
-N 1140 -190 1200 -190 {}
-N 1240 -190 1360 -190 {}
-N 1400 -190 1480 -190 {}
+N 940 -260 960 -260 {}
+N 960 -500 960 -260 {}
+N 940 20 940 80 {}
+N 940 -10 960 -10 {}
+N 960 -10 960 80 {}
+N 940 -90 1020 -90 {}
+N 1020 -260 1020 -90 {}
+N 1020 -90 1020 -10 {}
+N 1060 -230 1060 -90 {}
+N 1060 -90 1060 -40 {}
+N 1060 -500 1060 -290 {}
+N 980 -500 1060 -500 {}
+N 1060 -500 1080 -500 {}
+N 1080 -500 1100 -500 {}
+N 1060 -260 1080 -260 {}
+N 1080 -500 1080 -260 {}
+N 1060 20 1060 80 {}
+N 1000 80 1060 80 {}
+N 1060 80 1080 80 {}
+N 1080 80 1100 80 {}
+N 1060 -10 1080 -10 {}
+N 1080 -10 1080 80 {}
+N 1060 -90 1120 -90 {}
+N 820 -240 820 -90 {}
+N 1260 -340 1340 -340 {}
+N 1340 -340 1360 -340 {}
+N 1360 -340 1500 -340 {}
+N 1500 -340 1520 -340 {}
+N 1520 -340 1540 -340 {}
+N 1260 80 1340 80 {}
+N 1340 80 1360 80 {}
+N 1360 80 1500 80 {}
+N 1500 80 1520 80 {}
+N 1520 80 1540 80 {}
+N 1340 -340 1340 -290 {}
+N 1340 -260 1360 -260 {}
+N 1360 -340 1360 -260 {}
+N 1340 20 1340 80 {}
+N 1340 -10 1360 -10 {}
+N 1360 -10 1360 80 {}
+N 1340 -230 1340 -90 {}
+N 1340 -90 1340 -40 {}
+N 1300 -260 1300 -90 {}
+N 1300 -90 1300 -10 {}
+N 1500 -340 1500 -290 {}
+N 1500 -260 1520 -260 {}
+N 1520 -340 1520 -260 {}
+N 1500 20 1500 80 {}
+N 1500 -10 1520 -10 {}
+N 1520 -10 1520 80 {}
+N 1500 -230 1500 -90 {}
+N 1500 -90 1500 -40 {}
+N 1460 -260 1460 -90 {}
+N 1460 -90 1460 -10 {}
+N 1240 -90 1300 -90 {}
+N 1340 -90 1460 -90 {}
+N 1500 -90 1580 -90 {}
 C {devices/iopin.sym} -1400 -1020 0 0 {name=p1 lab=vin}
 C {devices/lab_pin.sym} -1320 -1020 2 0 {name=l1 sig_type=std_logic lab=vin}
 C {devices/iopin.sym} -1400 -990 0 0 {name=p2 lab=vss}
@@ -538,7 +530,7 @@ m=1
 C {devices/lab_pin.sym} -1100 -500 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -760 -420 0 0 {name=MSA
 l=0.45u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -601,7 +593,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -260 0 0 {name=l18 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 440 -260 2 0 {name=l19 sig_type=std_logic lab=sense}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 -110 0 1 {name=MN1
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 -10 0 1 {name=MN1
 l=25u
 w=8u
 ng=1
@@ -609,7 +601,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -110 0 0 {name=MN2
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -10 0 0 {name=MN2
 l=25u
 w=8u
 ng=1
@@ -617,7 +609,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 -260 0 0 {name=MPL
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -260 0 0 {name=MPL
 l=4u
 w=10u
 ng=1
@@ -625,7 +617,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -110 0 0 {name=MN3
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -10 0 0 {name=MN3
 l=0.45u
 w=10u
 ng=1
@@ -633,8 +625,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 -260 0 0 {name=l20 sig_type=std_logic lab=ibias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 -110 0 0 {name=MNO
+C {devices/lab_pin.sym} 600 -260 0 0 {name=l20 sig_type=std_logic lab=ibias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 -10 0 0 {name=MNO
 l=0.45u
 w=0.5u
 ng=1
@@ -642,9 +634,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 -110 0 0 {name=l21 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 100 -20 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -260 0 0 {name=MPI
+C {devices/lab_pin.sym} 740 -10 0 0 {name=l21 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 100 80 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 -260 0 0 {name=MPI
 l=0.45u
 w=1u
 ng=1
@@ -652,7 +644,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -110 0 0 {name=MNI
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 -10 0 0 {name=MNI
 l=0.45u
 w=0.5u
 ng=1
@@ -660,7 +652,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -260 0 0 {name=MPI2
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -260 0 0 {name=MPI2
 l=0.45u
 w=1u
 ng=1
@@ -668,7 +660,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 -110 0 0 {name=MNI2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -10 0 0 {name=MNI2
 l=0.45u
 w=0.5u
 ng=1
@@ -676,9 +668,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -190 2 0 {name=l23 sig_type=std_logic lab=good_sw}
-C {devices/lab_pin.sym} 720 -240 2 0 {name=l24 sig_type=std_logic lab=good_hv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -260 0 0 {name=MPD1
+C {devices/lab_pin.sym} 1120 -90 2 0 {name=l23 sig_type=std_logic lab=good_sw}
+C {devices/lab_pin.sym} 820 -240 2 0 {name=l24 sig_type=std_logic lab=good_hv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -260 0 0 {name=MPD1
 l=0.45u
 w=1u
 ng=1
@@ -686,7 +678,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -110 0 0 {name=MND1
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -10 0 0 {name=MND1
 l=0.45u
 w=1u
 ng=1
@@ -694,7 +686,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -260 0 0 {name=MPD2
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -260 0 0 {name=MPD2
 l=0.45u
 w=2u
 ng=1
@@ -702,7 +694,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 -110 0 0 {name=MND2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -10 0 0 {name=MND2
 l=0.45u
 w=1u
 ng=1
@@ -710,10 +702,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 -340 0 0 {name=l25 sig_type=std_logic lab=vddl}
-C {devices/lab_pin.sym} 1160 -20 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 -190 0 0 {name=l27 sig_type=std_logic lab=good_sw}
-C {devices/lab_pin.sym} 1480 -190 2 0 {name=l28 sig_type=std_logic lab=power_good}
+C {devices/lab_pin.sym} 1260 -340 0 0 {name=l25 sig_type=std_logic lab=vddl}
+C {devices/lab_pin.sym} 1260 80 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 -90 0 0 {name=l27 sig_type=std_logic lab=good_sw}
+C {devices/lab_pin.sym} 1580 -90 2 0 {name=l28 sig_type=std_logic lab=power_good}
 C {sg13g2_pr/cap_cpara.sym} -100 260 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} -100 230 2 0 {name=l29 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} -100 290 2 0 {name=l30 sig_type=std_logic lab=vss}
@@ -735,7 +727,9 @@ rising 0.6 V x 31.144/16 = 1.1679 V, falling 0.6 V x 31.144/16.019 = 1.1665 V;
 3.9 uA from vout; unit as in the feedback divider} -1360 300 0 0 0.2 0.2 {layer=8}
 T {---- hysteresis: tap select ----} -820 -640 0 0 0.3 0.3 {}
 T {on while good: the upper
-tap sets the falling threshold} -720 -380 0 0 0.2 0.2 {layer=8}
+tap sets the falling threshold;
+1 um: less channel charge
+kicked into sense on a switch} -720 -380 0 0 0.2 0.2 {layer=8}
 T {about 50 kOhm: holds sense on the
 lower tap while MSA is off, and never
 lets it float while MSA switches} -720 -140 0 0 0.2 0.2 {layer=8}
@@ -755,16 +749,84 @@ T {matched to MP1} 410 -220 0 0 0.2 0.2 {layer=8}
 T {offset share goes as 1/L;
 W/L keeps the pair
 saturated at ff, 105 C} 20 -70 0 0 0.2 0.2 {layer=8}
-T {matched to MN1} 370 -70 0 0 0.2 0.2 {layer=8}
+T {matched to MN1} 370 30 0 0 0.2 0.2 {layer=8}
 T {0.5 uA: a weak load lets
 MN3 trip with the first
-stage output still low} 550 -220 0 0 0.2 0.2 {layer=8}
+stage output still low} 650 -220 0 0 0.2 0.2 {layer=8}
 T {trips near 0.5 V, so the
 first stage swings little;
-MN2 stays saturated} 550 -70 0 0 0.2 0.2 {layer=8}
-T {low while off} 690 -180 0 0 0.2 0.2 {layer=8}
-T {rail-to-rail tap select on vin} 790 -40 0 0 0.2 0.2 {layer=8}
-T {---- down shifter to vddl ----} 1160 -640 0 0 0.3 0.3 {}
+MN2 stays saturated} 650 30 0 0 0.2 0.2 {layer=8}
+T {low while off} 790 -80 0 0 0.2 0.2 {layer=8}
+T {rail-to-rail tap select on vin} 890 60 0 0 0.2 0.2 {layer=8}
+T {---- down shifter to vddl ----} 1260 -640 0 0 0.3 0.3 {}
 T {hv gates take the vin-level input;
-both stages draw no static current} 1160 -30 0 0 0.2 0.2 {layer=8}
+both stages draw no static current} 1260 70 0 0 0.2 0.2 {layer=8}
 T {---- estimated wire loads ----} -140 160 0 0 0.3 0.3 {}
+N 200 -230 200 -170 {}
+N 200 -110 200 -80 {}
+N 360 -230 360 -170 {}
+N 360 -110 360 -90 {}
+N 200 -140 220 -140 {}
+N 220 -140 220 -170 {}
+N 220 -170 200 -170 {}
+N 360 -140 340 -140 {}
+N 340 -140 340 -170 {}
+N 340 -170 360 -170 {}
+N 120 -140 160 -140 {}
+N 400 -140 440 -140 {}
+N 360 -90 520 -90 {}
+N 520 -90 540 -90 {}
+N 540 -90 580 -90 {}
+N 580 -90 580 -10 {}
+N 580 -10 600 -10 {}
+N 520 -30 520 80 {}
+N 520 -60 540 -60 {}
+N 540 -60 540 -90 {}
+N 440 -60 480 -60 {}
+N 380 80 520 80 {}
+N 520 80 640 80 {}
+N -1000 70 -1000 80 {}
+N -1000 80 -1000 90 {}
+N -1000 80 -960 80 {}
+N -1100 150 -1100 160 {}
+N -1100 160 -1100 170 {}
+N -1100 160 -1060 160 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -140 0 0 {name=MC1
+l=1u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -140 0 1 {name=MC2
+l=1u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -60 0 0 {name=MK
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -140 0 0 {name=l37 sig_type=std_logic lab=casc}
+C {devices/lab_pin.sym} 440 -140 2 0 {name=l38 sig_type=std_logic lab=casc}
+C {devices/lab_pin.sym} 440 -60 0 0 {name=l39 sig_type=std_logic lab=clamp_ref}
+C {devices/lab_pin.sym} -960 80 2 0 {name=l40 sig_type=std_logic lab=casc}
+C {devices/lab_pin.sym} -1060 160 2 0 {name=l41 sig_type=std_logic lab=clamp_ref}
+T {cascode: holds the pair drain
+at casc + Vsg, so the output
+node is free of its 160 um drain} -170 -165 0 0 0.2 0.2 {layer=8}
+T {matched to MC1} 420 -190 0 0 0.2 0.2 {layer=8}
+T {clamp: stops the output below
+the cascode source, so MP2
+never enters triode and sense
+never sees its full gate} 560 -160 0 0 0.2 0.2 {layer=8}
+T {casc: 10/16 of sense} -940 100 0 0 0.2 0.2 {layer=8}
+T {clamp_ref: 7/16 of sense} -1040 180 0 0 0.2 0.2 {layer=8}
