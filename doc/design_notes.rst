@@ -327,6 +327,21 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    note 1.26 (clean-clone CI run of commit a91055d, core extracted) they
    read 357.0 and 444.3 uA at fast, and one sample at typical 254.0 uA; the
    core has two devices more, so the samples need not be the same parts.
+   A third attempt split the pull-up's bias by load, on copies of the
+   quiet (0.1 and 20 mA) and load_step decks at fast, mismatch sample 9 for
+   quiet, with the schematic core of commit c45f9ba in place of the
+   extracted one (/tmp/work/qi, qh and ql, not kept; 352.9 uA, 439.9 uA
+   and a release peak of 1.3167 V as they stood). MUS carries about
+   175 uA of the 352.9 uA (halving MUS gave 265.6 uA). MBN1 at half width
+   gave 261.3 and 343.6 uA but a release peak of 1.3250 V. The replica
+   MRNS takes current from bias_n as the load grows, so it cannot restore
+   the pull-up at 20 mA: MBN1 at half width with MRNS three and six times
+   as wide gave release peaks of 1.3292 and 1.3391 V, and with MRNS
+   removed 252.2 and 335.4 uA at 1.3233 V. No split met 250 uA, and each
+   one that lowered the idle current raised the release peak, which is
+   already over its row at fast. With this pull-up the two rows and the
+   release peak at fast cannot all be met; a pull-up whose rest current
+   does not set its drive at the release is the way left, not tried.
    Both rows are pending.
 
 1.23 Late disturbances of the wake-up at typical (closed by 1.26)
