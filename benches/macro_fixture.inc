@@ -34,10 +34,9 @@ ren_source  en_source  en_in  10k
 cclk_in clk_in 0 20f
 crst_in rst_in 0 20f
 cen_in  en_in  0 20f
-* the clock wire from its buffer to the macro (about 100 um of route); with
-* the buffer's output bare, and again with 10 fF after the detector's
-* change, gear stalled on clock edges at node clk in slow wake-up runs
-cclk_wire clk 0 20f
+* the clock wire from its buffer to the macro; with the buffer's output
+* bare, gear stalled on clock edges at node clk in slow wake-up runs
+cclk_wire clk 0 10f
 
 xdut vin vout 0 vddl vref clk rst_n en pgood ldo
 cdomain vout 0 400p

@@ -754,6 +754,24 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    run stopped on "timestep too small" at 4 us with a 10 ns step limit. Both
    are pending (pgood_assert_edges, pgood_band_edges, wakeup_time_edges).
 
+   The offsets of -16 and +11.5 mV were set on an earlier core. With the
+   core of note 1.26 they put the two parts at 1.1687 and 1.2238 V
+   (clean-clone CI run of commit a91055d, core extracted): the low part 3.3
+   mV below the window's edge of 1.172 V and 0.1 mV above the detector's
+   rising threshold, so its pgood could not rise, and the high part 4.2 mV
+   inside the window. The bench's parts now sit at the edges: from that
+   run's outputs (2.0 V/V, 1.2008 V with no offset) the offsets are -14.4
+   and +13.6 mV, and the parts settle at 1.1720 and 1.2280 V. With the
+   detector of note 4.12 the high part asserts pgood at 4.40 us and the low
+   part at 6.10 us, 0.1 us over the row (RUNNAME). In a copy of the low
+   part's run that saves the detector's nodes (/tmp/work/wep2, not kept)
+   the output passes the rising threshold (1.1688 V) at 5.09 us, 3.2 mV
+   short of its final value and 1 mV per 0.2 us from it, power_good rises
+   at 5.75 us, and the synchronizer and the deglitch take six edges more.
+   The threshold cannot move down: the falling threshold's 3 sigma spread
+   of about 2 mV already puts its mean within 0.4 mV of the lowest that
+   keeps 1.164 V (note 4.5). CLAMPTRY The row is pending.
+
 4.9 Late switch to ON at slow (closed by 1.25)
    SOFT waits for power_good. At slow the synchronized power_good arrived
    about 5.5 us after en with the first cut, and the release of the
@@ -787,7 +805,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    it. An output held low (an overload) would reach SOFT's end with
    power_good low. The glitch is not removed, and no bench bounds it.
 
-4.11 pgood late at slow with a 50 kOhm reference source (open)
+4.11 pgood late at slow with a 50 kOhm reference source (closed by 4.12)
    With the core of note 1.26 the wake-up at slow with 50 kOhm settles in
    4.87 us and asserts pgood at 6.20 us (clean-clone CI run of commit
    a91055d, core extracted);
@@ -806,6 +824,53 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    (a cascode between the pair and the mirror, at the same current) and a
    soft-start resistor large against the source; neither was tried. The
    low-edge part of note 4.8 waits on the same detector.
+
+4.12 Detector slow on a rising output
+   A copy of the slow wake-up with 50 kOhm that saves the detector's nodes
+   (commit c45f9ba, core extracted; /tmp/work/wkp, not kept) shows the
+   output passing the rising threshold at 4.96 us and power_good rising
+   only at 5.82 us. Two causes. While the output is below its band, MP2
+   (gate on sense) takes the tail current and pulls the first stage's
+   output to within 50 mV of the tail node, so MP2 is in triode and its
+   whole 800 um2 gate loads sense: sense lagged the ramping output by about
+   10 mV, 0.5 to 0.7 us. And the first stage's output holds MP2's 160 um
+   drain, so it slews slowly on the few hundred nA of a few millivolts of
+   overdrive. Each pair drain now has a PMOS cascode (MC1, MC2, 10/1 um,
+   gates on the divider's tap at 10/16 of sense), so the output node no
+   longer holds MP2's drain, and a PMOS clamp (MK, 1/1 um, gate on the tap
+   at 7/16) stops the output below the cascode's source, so MP2 stays
+   saturated while the output is low. Both taps carry no current. On a copy
+   of the detector's bench at slow (mismatch sample 2, the output ramped at
+   30 mV/us from 1.14 V; /tmp/work/pgp, not kept) power_good rose 0.97 us
+   after the output passed the threshold, 0.84 us with the cascodes alone
+   and 0.51 us with both. Also tried there: sense moved to the mirror's
+   diode side with the cascodes (0.51 us), with the polarity restored by
+   one inverter fewer; the detector then took 3.5 us to start at slow, its
+   current at typical rose by 0.5 uA to 4.63 uA and its thresholds fell by
+   2 mV, so it was not kept.
+
+   The faster first stage made the detector chatter: in the staircase bench
+   at typical, three of ten samples toggled power_good two or three times
+   within 10 ns at a threshold, and the bench then read a rising threshold
+   of 1.165 V off the chatter (signoff sim of power_good with the netlist
+   changed by hand, /tmp/work/pgc_typical, not kept). In a copy that saves
+   the detector's nodes (/tmp/work/h/chat, not kept) good_hv crossed the
+   first inverter's threshold slowly, and each edge of good_sw moved sense,
+   vref and the tail node by 3 to 7 mV through the tap switch MSA (4 um)
+   and the pair, more than the hysteresis of about 0.8 mV at sense. MSA is
+   now 1 um wide. On copies of the bench (/tmp/work/h, not kept) that
+   removed the chatter at typical in samples 1, 2 and 6 and at fast; a
+   positive-feedback load on the second stage removed it only with the
+   1 um MSA and stopped one fast run on "timestep too small", so it was not
+   kept. The thresholds moved by less than 0.5 mV.
+
+   In the whole signoff run RUNNAME the slow wake-up with 50 kOhm asserts
+   pgood at 5.50 us (was 6.20 us), every pgood_assert_wakeup run is at most
+   5.50 us, power_good_delay is 714.8, 813.3 and 565.4 ns (was 1005, 1285
+   and 680 ns), the detector draws 4.11 uA at typical as before, and the
+   rising and falling thresholds over ten samples at typical are 1.1672 to
+   1.1698 V and 1.1656 to 1.1684 V. The glitch of note 4.10 is still there
+   (power_good high from 1.41 us in the slow wake-up of the copy above).
 
 5. Layout
 =========

@@ -449,7 +449,7 @@ set extent(divider) {-11.6 -23.0 22.0 26.6}
 #   name  kind  sizes            nets
 row passives {
     {CSS   cmim    {58}            {vref_soft vss}}
-    {RSS   rppd    {0.5 48.65 4}   {vref_soft vref_ramp vss}}
+    {RSS   rppd    {0.5 34.05 4}   {vref_soft vref_ramp vss}}
     {DIV   divider {}              {}}
     {RZ    rppd    {0.5 36.5 2}    {gate zero vss}}
     {CZ    cmim    {21}            {drive zero}}

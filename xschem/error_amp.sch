@@ -360,15 +360,16 @@ C {devices/lab_pin.sym} -360 320 0 0 {name=l27 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} -280 380 2 0 {name=l28 sig_type=std_logic lab=amp_en}
 C {sg13g2_pr/rppd.sym} -240 440 3 0 {name=RSS
 w=0.5u
-l=194.6u
+l=136.2u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {100 kOhm with 5 pF:
-0.5 us ramp} -290 460 0 0 0.2 0.2 {layer=8}
+T {70 kOhm with 5 pF: 0.35 us
+ramp, whose tail ends the
+wake-up of a low-edge part} -290 460 0 0 0.2 0.2 {layer=8}
 C {devices/lab_wire.sym} -300 440 0 0 {name=l29 sig_type=std_logic lab=vref_ramp}
 C {sg13g2_pr/cap_cmim.sym} -120 510 0 0 {name=CSS
 model=cap_cmim
