@@ -41,7 +41,7 @@ error amp      error_amp           PMOS pair of 40/2 um on one tail (about 4 uA 
                                    grown by the fast path), 4/8 um NMOS mirror; PI network
                                    of a 0.66 pF MIM and the load-tracking zero element
                                    (38 kOhm rppd beside an 8/2 um triode NMOS); anti-windup
-                                   clamp; soft-start RC (100 kOhm, 5 pF); output preset in
+                                   clamp; soft-start RC (70 kOhm, 5 pF); output preset in
                                    BIAS
 gate buffer    gate_buffer         NMOS driver into a 1:286 diode slice of the pass device
                                    with a 20 uA floor; soft-start bound of 1.04 mA into the
@@ -57,9 +57,10 @@ bias cell      bias_cell           constant-gm beta multiplier (K = 4, 37 kOhm r
                                    device switched off by a detector, enable switches, two
                                    10 uA sink outputs and a 1 uA sink for power_good
 power good     power_good          under-voltage detector on vout against vref: rppd divider
-                                   (10 kOhm units, 311 kOhm) with a switched tap for 2 mV of
-                                   hysteresis, PMOS comparator of 160/5 um a side on a 3 uA
-                                   tail, down shifter to vddl
+                                   (10 kOhm units, 311 kOhm) with a switched tap for 1.4 mV
+                                   of hysteresis, PMOS comparator of 160/5 um a side on a
+                                   3 uA tail with 10/1 um cascodes and an output clamp, both
+                                   biased from divider taps, down shifter to vddl
 level shifter  level_shifter       cross-coupled hv PMOS latch with hv NMOS pull-downs
                                    (W_n/W_p = 4) on a shared footer, vddl-present detector
                                    with hysteresis; three copies
@@ -148,28 +149,27 @@ The power_good detector compares a divided copy of vout with vref. Its
 thresholds are set by the divider's resistor ratio, and a switched tap gives
 the hysteresis. In ON, pgood falls on the first clock edge after the
 synchronized power_good falls, and rises after four consecutive in-band
-samples, because the 2 mV hysteresis lets a settling output cross the
+samples, because the 1.4 mV hysteresis lets a settling output cross the
 threshold several times. The table below gives the detector's figures at
-typical on the schematic, from its own bench (power_good, a signoff sim run
-at typical on commit ef3ff9e, run folder /tmp/runs4/power_good_typical, not
-kept), except the mismatch spread, which is from a 20-sample run of the same
-bench made while the detector was designed. Over that run's 10 mismatch
-samples the rising threshold is at most 1.1702 V and the falling at least
-1.1656 V.
+typical on the schematic, from its own bench in the whole signoff run of
+commit 4ff7dde (build/signoff/ldo of that run, not kept), the spread from
+the same run's ten mismatch samples at typical. Over those samples the
+rising threshold is at most 1.1698 V and the falling at least 1.1656 V.
 
 =====================================  ============================
 Figure                                 Value
 =====================================  ============================
-rising threshold                       1.1686 V
+rising threshold                       1.1682 V
 falling threshold                      1.1668 V
-spread over 20 mismatch samples        0.66 mV sigma (output-referred)
-delay, 1.2 to 1.160 V step             1.0 us (1.3 us at slow)
+spread over 10 mismatch samples        0.75 mV rising, 0.81 mV falling (sigma)
+delay, 1.2 to 1.160 V step             0.72 us (0.82 us at slow)
 current from vin, enabled              4.1 uA, and 3.9 uA from vout
 pgood latency                          1.6 us at most
 =====================================  ============================
 
 The pgood latency is the detector's delay plus at most three clock cycles
-(two synchronizer flip-flops and the pgood register). Every macro bench
+(two synchronizer flip-flops and the pgood register); 1.6 us is the bound
+that the benches hold, with the detector's 0.82 us at slow inside it. Every macro bench
 fails when pgood is high with the output outside 3 % of 1.2 V for longer
 than the latency. The soft-start resistor is in series with the reference's
 source, so the wake-up time depends on it: the wake-up rows hold for a source
@@ -178,7 +178,7 @@ of 1 to 50 kOhm, and the wake-up bench runs at both ends.
 5. Performance
 ==============
 
-The figures below are from the clean-clone CI run of commit a91055d, with
+The figures below are from the whole signoff run of commit 4ff7dde, with
 the regulation core extracted and the other blocks as schematics with
 junction areas and estimated wire loads,
 at the three corners of the specification: typical (tt, 1.8 V, 27 C), slow
@@ -189,32 +189,31 @@ loop gain at 10 kHz is printed by the stability bench beside the margin.
 ==================================  =========  ========  ========  =========
 Parameter                           Limit      Typical   Slow      Fast
 ==================================  =========  ========  ========  =========
-Output error, 10 mismatch draws     <= 3 %     0.54 %    0.48 %    0.70 %
+Output error, 10 mismatch draws     <= 3 %     0.31 %    0.39 %    0.42 %
 Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.17 %    0.13 %    0.22 %
-Phase margin, 0.1 mA                >= 45 deg  55.8 deg  60.0 deg  48.2 deg
-Crossover, 0.1 mA                              2.84 MHz  2.91 MHz  2.53 MHz
-Phase margin, 1 and 5 mA            >= 45 deg  52.7 deg  61.0 deg  47.3 deg
-Phase margin, 20 mA                 >= 45 deg  58.4 deg  69.7 deg  53.9 deg
-Crossover, 20 mA                               32.3 MHz  22.1 MHz  40.2 MHz
+Phase margin, 0.1 mA                >= 45 deg  55.8 deg  60.1 deg  48.3 deg
+Crossover, 0.1 mA                              2.84 MHz  2.91 MHz  2.52 MHz
+Phase margin, 1 and 5 mA            >= 45 deg  52.0 deg  61.0 deg  46.1 deg
+Phase margin, 20 mA                 >= 45 deg  58.5 deg  69.7 deg  53.9 deg
+Crossover, 20 mA                               32.3 MHz  22.1 MHz  40.3 MHz
 Loop gain at 10 kHz, 20 mA                     78.1 dB   59.0 dB   84.7 dB
-Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  127.8 mV  139.5 mV  122.0 mV
+Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  128.1 mV  139.7 mV  122.3 mV
 Peak after the step up              <= 1.32 V  1.204 V   1.201 V   1.206 V
-Peak after a release                <= 1.32 V  1.308 V   1.313 V   1.3205 V
-PSRR, 10 kHz, 20 mA                 >= 40 dB   53.0 dB   45.9 dB   53.4 dB
-Wake-up to 2 %, 5 mA                <= 5 us    4.92 us   4.04 us   3.50 us
-Wake-up peak, 5 mA                  <= 1.32 V  1.203 V   1.202 V   1.207 V
-Bias start-up                       <= 1 us    0.22 us   0.27 us   0.18 us
-Quiescent current, 0.1 mA           <= 400 uA  215.4 uA
-Quiescent current, 20 mA            <= 400 uA  301.9 uA
-Powered-down current                <= 2 uA                        1.56 uA
-Output noise, 10 Hz to 100 kHz      <= 80 uV   40.5 uV   38.8 uV   44.4 uV
+Peak after a release                <= 1.32 V  1.308 V   1.313 V   1.3207 V
+PSRR, 10 kHz, 20 mA                 >= 40 dB   53.1 dB   46.0 dB   53.4 dB
+Wake-up to 2 %, 5 mA                <= 5 us    3.22 us   3.65 us   2.99 us
+Wake-up peak, 5 mA                  <= 1.32 V  1.204 V   1.202 V   1.209 V
+Bias start-up                       <= 1 us    0.22 us   0.28 us   0.19 us
+Quiescent current, 0.1 mA           <= 400 uA  215.3 uA
+Quiescent current, 20 mA            <= 400 uA  301.7 uA
+Powered-down current                <= 2 uA                        1.59 uA
+Output noise, 10 Hz to 100 kHz      <= 80 uV   38.2 uV   36.6 uV   41.9 uV
 ==================================  =========  ========  ========  =========
 
-The 5 mA wake-up at typical (4.92 us) carries a jump of the solver in the
-sequencer's flip-flops that started SOFT 1 us late; the same run with a
-finer charge tolerance settles in 3.84 us (design notes 3.19). The 0.1 and
-20 mA wake-ups settle in 3.50 to 4.22 us at every corner, and with the
-reference's source at 1 and 50 kOhm in at most 4.87 us.
+The 0.1 and 20 mA wake-ups settle in 2.99 to 3.88 us at every corner, and
+with the reference's source at 1 and 50 kOhm in at most 3.92 us. pgood
+rises at most 4.90 us after en at 5 mA with either source, and at 5.20 us
+for a part at the low edge of the accuracy window (1.172 V).
 
 The whole circuit, with the sequencer on the kit's standard-cell transistors,
 runs as four scenarios: a wake at 0.1 mA and a ramp to 5 mA (function), a
@@ -226,19 +225,18 @@ after each ramp, is given below, from the same run.
 =================  ========  ========  ========
 Run                Typical   Slow      Fast
 =================  ========  ========  ========
-function           0.10 %    0.02 %    0.24 %
-function_step      0.04 %    0.09 %    0.21 %
-function_release   0.64 %    1.07 %    0.77 %
-rewake             0.10 %    0.22 %    0.22 %
+function           0.11 %    0.13 %    0.50 %
+function_step      0.10 %    0.19 %    0.71 %
+function_release   0.66 %    1.07 %    1.07 %
+rewake             0.14 %    0.27 %    0.39 %
 =================  ========  ========  ========
 
-The re-wake settles in 3.41, 3.80 and 2.97 us (typical, slow, fast) with
-peaks of at most 1.204 V, now that the soft-start loop has the fast path's
-zero (design notes 1.26).
+The re-wake settles in 2.85, 3.04 and 2.77 us (typical, slow, fast) with
+peaks of at most 1.210 V; the soft-start loop has the fast path's zero
+(design notes 1.26).
 
-The loop gain and load step below are from the signoff run of
-signoff/ldo.toml made on the same netlists before that CI run (the same
-values), at typical, with the core extracted. The function scenario below is
+The loop gain and load step below are from the same run, at typical, with
+the core extracted. The function scenario below is
 still the first cut's single run of 23.5 us, because the function benches of
 this release write no waveform file.
 
@@ -351,8 +349,8 @@ the row as schematic while those blocks have no layout (a pending row).
 This release has the open items below. Each is a row of signoff/pending,
 which CI prints.
 
-- The output peaks 0.5 mV above 1.32 V after a 20 to 1 mA release at the
-  fast corner (clean-clone CI run of commit a91055d, core extracted), and
+- The output peaks 0.7 mV above 1.32 V after a 20 to 1 mA release at the
+  fast corner (whole signoff run of commit 4ff7dde, core extracted), and
   1.337 V at the crossing ss, 2.0 V, 105 C:
   the pass gate couples through Cz into the driver, and the pull-up is in
   triode at the peak (design notes 1.21).
@@ -360,10 +358,6 @@ which CI prints.
   so the idle current at fast is above the project's own limits of 250 uA
   at 0.1 mA and 400 uA at 20 mA (design notes 1.22). The specification's
   quiescent limit, at typical, is met.
-- With a 50 kOhm reference source at slow, and for a part at the low edge
-  of the accuracy window, pgood asserts after more than 6 us (design notes
-  4.11), and at the crossing ss, 2.0 V, 105 C a 50 kOhm source slows the
-  wake-up to 5.07 us (design notes 6.2).
 - power_good reads high for about 1 us after it is enabled, during BIAS;
   SOFT cannot end within that time, so no wake-up hands over on it (design
   notes 4.10).

@@ -308,8 +308,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    the pull-up or the amplifier adds at rest adds to the loop gain at 30 to
    40 MHz at fast, so no size meets both rows. With the core of note 1.25
    the peak at fast is 1.3205 V (clean-clone CI run of commit b0c332b, core
-   extracted). The
-   row is pending.
+   extracted), and 1.3207 V with the node shunt of note 3.20 (whole signoff
+   run of commit 4ff7dde, core extracted). The row is pending.
 
 1.22 Idle current at fast (open)
    The pull-up's rest current follows the bias cell's current: before note
@@ -708,6 +708,29 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    wakeup_time is met either way (4.92 us against 5 us), and the jump is
    on signoff/pending (sequencer_state_jump).
 
+3.20 Stalls after the detector's change
+   The whole signoff run of signoff/ldo.toml on the detector of note 4.12
+   (commit dc213aa in a work tree, core extracted; build/signoff/ldo of
+   that run, not kept) stopped on "timestep too small" in one run: the
+   wake-up at slow and 0.1 mA, at 4.829 us on node clk. A clock wire of
+   20 fF in place of 10 fF, a clock edge of 2 ns, gmin of 0.1 pS, and
+   cshunt of 0.1 and 1 fF each finished that deck (/tmp/work/st, not kept),
+   so the stall is again one of the draws of note 3.17. The whole run with
+   the 20 fF wire (commit dc3a91a) stopped instead in the wake-up at slow
+   with a 1 kOhm reference source, at 1.407 us on the clock buffer's inner
+   node. Both decks finished with cshunt of 0.1 or 1 fF and with tolerances
+   ten times looser (/tmp/work/st and st2, not kept). Every node now has
+   1 fF to ground (cshunt=1e-15), below the few fF of a standard cell's
+   inner node, and the clock wire is 10 fF again. The whole run with them
+   (commit 4ff7dde, with the soft-start resistor of note 4.13) stopped in no
+   run. As in note 3.17 this is a draw, not a proof: the shunt lowers the
+   odds that Newton fails at a clock edge, and a later change of the
+   netlist can still move a stall into some run. The 5 mA margin at fast
+   reads 46.1 deg in that run, against 47.3 deg in the CI run of commit
+   a91055d; the shunt is the likely cause, since the detector and the
+   soft-start resistor sit outside the loop in ON, but the two were not
+   run apart.
+
 4. Power good
 =============
 
@@ -746,7 +769,7 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    0.2 mV held 8 us instead, and the divider was trimmed twice to centre the
    thresholds.
 
-4.8 Parts at the window's edges (open)
+4.8 Parts at the window's edges (closed by 4.13)
    A part whose output sits at 1.1725 V (an offset of -16 mV on the core's
    reference, in a bench copy run for 11 us) reaches ON, but pgood rises
    8.1 us after en: the soft-start's last millivolts take until about 6.5 us,
@@ -763,14 +786,19 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    run's outputs (2.0 V/V, 1.2008 V with no offset) the offsets are -14.4
    and +13.6 mV, and the parts settle at 1.1720 and 1.2280 V. With the
    detector of note 4.12 the high part asserts pgood at 4.40 us and the low
-   part at 6.10 us, 0.1 us over the row (RUNNAME). In a copy of the low
-   part's run that saves the detector's nodes (/tmp/work/wep2, not kept)
+   part at 6.10 us, 0.1 us over the row (whole signoff runs of commits
+   dc213aa and dc3a91a in a work tree, core extracted; build/signoff/ldo,
+   not kept). In a copy of the low part's run that saves the detector's nodes (/tmp/work/wep2, not kept)
    the output passes the rising threshold (1.1688 V) at 5.09 us, 3.2 mV
    short of its final value and 1 mV per 0.2 us from it, power_good rises
    at 5.75 us, and the synchronizer and the deglitch take six edges more.
-   The threshold cannot move down: the falling threshold's 3 sigma spread
-   of about 2 mV already puts its mean within 0.4 mV of the lowest that
-   keeps 1.164 V (note 4.5). CLAMPTRY The row is pending.
+   The threshold cannot move down: over the ten samples at typical the
+   falling threshold's mean less 3 sigma is 1.1644 V (1.1669 V, sigma
+   0.81 mV; whole signoff run of commit 4ff7dde in a work tree, core
+   extracted, build/signoff/ldo of that run, not kept), 0.4 mV above
+   1.164 V. Note 4.13 has the attempts that followed; with the soft-start
+   resistor of note 4.13 the low part asserts pgood at 5.20 us and the
+   high part at 4.40 us in that run, and the row is met.
 
 4.9 Late switch to ON at slow (closed by 1.25)
    SOFT waits for power_good. At slow the synchronized power_good arrived
@@ -862,15 +890,44 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    removed the chatter at typical in samples 1, 2 and 6 and at fast; a
    positive-feedback load on the second stage removed it only with the
    1 um MSA and stopped one fast run on "timestep too small", so it was not
-   kept. The thresholds moved by less than 0.5 mV.
+   kept. The thresholds moved by less than 0.5 mV (hysteresis 1.4 to
+   1.6 mV at the output).
 
-   In the whole signoff run RUNNAME the slow wake-up with 50 kOhm asserts
-   pgood at 5.50 us (was 6.20 us), every pgood_assert_wakeup run is at most
-   5.50 us, power_good_delay is 714.8, 813.3 and 565.4 ns (was 1005, 1285
-   and 680 ns), the detector draws 4.11 uA at typical as before, and the
+   In the whole signoff run of commit dc213aa (a work tree, core
+   extracted; build/signoff/ldo, not kept) the slow wake-up with 50 kOhm
+   asserts pgood at 5.50 us (was 6.20 us), every pgood_assert_wakeup run
+   is at most 5.50 us, power_good_delay is 714.8, 813.3 and 565.4 ns (was
+   1005, 1285 and 680 ns), and the detector draws 4.11 uA at typical as
+   before. In the run of commit 4ff7dde, with the soft-start resistor of
+   note 4.13 and the node shunt of note 3.20, pgood_assert_wakeup is at
+   most 4.90 us, power_good_delay is 721.4, 822.9 and 569.3 ns, and the
    rising and falling thresholds over ten samples at typical are 1.1672 to
-   1.1698 V and 1.1656 to 1.1684 V. The glitch of note 4.10 is still there
-   (power_good high from 1.41 us in the slow wake-up of the copy above).
+   1.1698 V and 1.1656 to 1.1684 V (nominal 1.1682 and 1.1668 V). The
+   glitch of note 4.10 is still there (power_good high from 1.41 us in the
+   slow wake-up of the copy above).
+
+4.13 Soft-start tail of a low-edge part
+   Two attempts on copies of the low-edge part's wake-up (/tmp/work/wep2,
+   not kept), each with the row's 6.0 us as the goal. The clamp's gate on
+   the taps at 6/16, 5/16 and 4/16 of sense (in place of 7/16) gave 6.10,
+   6.0014 and 6.0015 us: pgood rises on the first clock edge after 6.0 us.
+   At 5/16 and 4/16 the first stage's output sits 73 and 111 mV lower
+   while not good (typical), and in copies of the detector's bench at
+   typical (samples 1, 2 and 6), slow and fast neither chattered and both
+   read the same thresholds on the 0.2 mV staircase (/tmp/work/h, not
+   kept). They were not kept, since they meet no row and move the clamp
+   toward MN3's trip: the first try of the clamp, at 4/16 with the 4 um
+   MSA, held the output at the trip at typical (0.54 V) and chattered
+   (/tmp/work/pgq, not kept). The output itself comes in late: 3.2 mV short of
+   its final value at the threshold, it closes at about 1 mV per 0.2 us,
+   on the tail of the soft-start RC (100 kOhm and 5 pF). The soft-start
+   resistor of 70 kOhm (the extracted core's four segments shortened to
+   34.06 um in the copy) gave settling in 3.22 us (was 3.82 us) and pgood
+   at 5.20 us, with the part's peak at 1.1775 V. RSS is now 70 kOhm, drawn
+   as four segments of 34.05 um. The reference's source now adds a larger
+   share to the soft-start's resistance (50 kOhm against 70 kOhm), which
+   the wake-up rows at 1 and 50 kOhm measure; its thermal noise at the
+   output falls with it.
 
 5. Layout
 =========
@@ -960,6 +1017,36 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    as two draws of 50.
 
 6.2 Corner crossings
+   make crossings with JOBS=8 on the netlists of commit 4ff7dde (the
+   detector of note 4.12, the soft-start resistor of note 4.13 and the
+   node shunt of note 3.20; core extracted, the other blocks schematic,
+   nominal devices; build/crossings, not kept) ran all six benches at all
+   six crossings in 38 min, and no run stopped. The only misses are the
+   release peaks at ss, 2.0 V, 105 C (1.337 V) and ff, 1.6 V, 105 C
+   (1.331 V), as at fast (note 1.21); the late pgood and the late wake-up
+   with a 50 kOhm source of the run below are gone (pgood at most 5.10 us,
+   wake-up at most 4.38 us). By crossing:
+
+   - ss, 2.0 V, 105 C: bias start-up 0.236 us, error 0.126 %, margins 51.7
+     to 76.1 deg, undershoot 148.5 mV, release peak 1.337 V, wake-up 3.41
+     to 4.38 us with peaks up to 1.209 V, pgood at most 5.10 us, quiet
+     0.016 mV peak to peak and 228.5 and 313.1 uA idle at 0.1 and 20 mA.
+   - ss, 1.6 V, -20 C: 0.278 us, 0.049 %, 60.1 to 73.4 deg, 139.7 mV,
+     1.3135 V, wake-up 3.61 to 3.92 us (peaks up to 1.209 V), pgood 4.90 us,
+     0.003 mV, 148.4 and 243.3 uA.
+   - ff, 1.6 V, 105 C: 0.175 us, 0.191 %, 46.1 to 73.0 deg, 137.9 mV,
+     1.331 V, wake-up 2.87 to 3.68 us (peaks up to 1.210 V), pgood 4.40 us,
+     0.021 mV, 275.3 and 371.8 uA.
+   - ff, 1.6 V, -20 C: 0.210 us, 0.077 %, 52.9 to 74.7 deg, 111.4 mV,
+     1.292 V, wake-up 2.80 to 3.50 us (peaks up to 1.209 V), pgood 4.20 us,
+     0.004 mV, 209.6 and 300.9 uA.
+   - tt, res wcs, cap bcs: 0.233 us, 0.074 %, 51.6 to 74.9 deg, 132.0 mV,
+     1.309 V, wake-up 3.06 to 3.74 us (peaks up to 1.211 V), pgood 4.50 us,
+     0.006 mV, 186.3 and 272.3 uA.
+   - tt, res bcs, cap wcs: 0.210 us, 0.094 %, 53.0 to 76.1 deg, 123.7 mV,
+     1.307 V, wake-up 3.06 to 4.02 us (peaks up to 1.208 V), pgood 4.60 us,
+     0.004 mV, 243.0 and 330.0 uA.
+
    make crossings with JOBS=8 on the netlists of commit a91055d (core of
    note 1.26 extracted, the other blocks schematic, nominal devices;
    build/crossings, not kept) ran all six benches at all six crossings in

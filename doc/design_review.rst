@@ -160,8 +160,9 @@ results table of the README.
        the output at 1.160 V.
      - high
      - power_good leaf: a resistor-ratio divider on vout against vref, a
-       large-area comparator with a switched tap for hysteresis, and a down
-       shifter to vddl. The sequencer synchronizes it, SOFT waits for it,
+       large-area comparator with a switched tap for hysteresis (cascoded,
+       with an output clamp, design notes 4.12), and a down shifter to
+       vddl. The sequencer synchronizes it, SOFT waits for it,
        and pgood follows it in ON through a deglitch. The slow re-wake reads
        0.97 % in the clean-clone CI run of commit e380b69. With the class-AB
        core the 5 mA wake-up at slow settles in 4.71 us; at 20 mA it does
@@ -219,14 +220,15 @@ results table of the README.
      - Wake-up overshoot at fast, and a soft-start that depends on the
        reference's source.
      - medium
-     - The wake-up peak at fast is 1.207 V at 5 mA with the class-AB core,
+     - The wake-up peak at fast is 1.209 V at 5 mA with the class-AB core,
        the soft-start bound of design notes 1.25 and the soft-start loop's
-       zero of design notes 1.26. The soft-start RC (about 100 kOhm and
-       5 pF) is in series with the reference's source, so the wake-up is
-       stated for a source of 1 to 50 kOhm and run at both ends, where it
-       settles within 4.87 us; pgood asserts late at slow with 50 kOhm, and
-       at the crossing ss, 2.0 V, 105 C the wake-up takes 5.07 us with
-       50 kOhm (pending).
+       zero of design notes 1.26. The soft-start RC (70 kOhm and 5 pF,
+       design notes 4.13) is in series with the reference's source, so the
+       wake-up is stated for a source of 1 to 50 kOhm and run at both ends,
+       where it settles within 3.92 us and pgood asserts within 4.90 us
+       (whole signoff run of commit 4ff7dde); with 50 kOhm at the
+       crossing ss, 2.0 V, 105 C it settles in 4.38 us and asserts pgood at
+       5.10 us (make crossings, design notes 6.2).
      - Row wakeup_overshoot; project rows wakeup_time_reference,
        wakeup_overshoot_reference and pgood_assert_wakeup
    * - R3-A
@@ -254,18 +256,21 @@ results table of the README.
      - The power_good window can hang a good part in SOFT.
      - high
      - The window is 1.164 to 1.172 V. The measured thresholds are
-       1.1686 V rising and 1.1668 V falling at typical, with a 3 sigma
-       spread of about 2.0 mV over 20 samples. Parts at both edges of the
-       window are run by bench wakeup_edge, with an offset on the core's
-       reference inside the bench.
+       1.1682 V rising and 1.1668 V falling at typical, with sigmas of 0.75
+       and 0.81 mV over 10 samples (whole signoff run of commit 4ff7dde).
+       Parts at both edges of the window, 1.172 and 1.228 V, are run by
+       bench wakeup_edge, with an offset on the core's reference inside the
+       bench (offsets set again for the extracted core, design notes 4.8),
+       and assert pgood at 5.20 and 4.40 us.
      - Project rows accuracy_budget_low and accuracy_budget_high,
-       power_good_rise, power_good_fall, pgood_assert_edges (pending) and
+       power_good_rise, power_good_fall, pgood_assert_edges and
        wakeup_time_edges
    * - R3-E
      - pgood's latency is not stated.
      - medium
-     - The latency is 1.6 us (detector at most 1.3 us, then at most three
-       clock cycles), stated in the datasheet, and every macro bench fails
+     - The latency is 1.6 us (detector at most 1.3 us, 0.82 us at slow
+       since design notes 4.12, then at most three clock cycles), stated in
+       the datasheet, and every macro bench fails
        when pgood is high with the output outside 3 % for longer than that.
      - The pgood_band rows of wakeup, wakeup_edge, function,
        function_step, function_release and rewake

@@ -36,86 +36,85 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 The table below gives each row of the specification and of the project's own
 review with its worst figure at each corner, on the regulation core as
 extracted from its layout and the other blocks as schematics. Every figure is
-from the clean-clone CI run of commit a91055d, whose values are the same as
-those of the signoff run made before it on the same netlists, except the
-output noise, which that run did not measure (design notes 3.18). Corners are
-typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105
-C). Rows with mismatch samples give the worst sample, or the 3-sigma bound
-where the row is statistical. Rows marked pending are listed in
-signoff/pending with their reasons. wakeup_time at typical (4.923 us) carries
-a jump of the solver in the sequencer's flip-flops that delayed that run's
-sequence by 1 us; the same run with a finer charge tolerance settles in 3.84
-us (design notes 3.19).
+from the whole signoff run of signoff/ldo.toml on commit 4ff7dde (the
+detector of design notes 4.12, the soft-start resistor of 4.13 and the
+1 fF node shunt of 3.20). Corners are typical (tt, 1.8 V, 27 C), slow (ss,
+1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). Rows with mismatch samples give
+the worst sample, or the 3-sigma bound where the row is statistical. The
+detector's three new devices in the netlist change which mismatch draw each
+later device gets, so the sampled rows are new draws, not the last
+release's parts. Rows marked pending are listed in signoff/pending with
+their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| vout_accuracy | at most 3 % | 0.5393 | 0.481 | 0.7019 | met |
+| vout_accuracy | at most 3 % | 0.3137 | 0.3872 | 0.4182 | met |
 | vout_accuracy_range | at most 3 % | 0.1651 | 0.1256 | 0.224 | met |
-| function_typical | at most 3 % | 0.1011 |  |  | met |
-| function_corners | at most 3 % | 0.1011 | 0.01941 | 0.2354 | met |
-| phase_margin | at least 45 deg | 55.81 | 60.03 | 48.18 | met |
-| bias_startup | at most 1 us | 0.2168 | 0.2672 | 0.1819 | met |
-| undershoot | at most 150 mV | 127.8 | 139.5 | 122 | met |
-| wakeup_time | at most 5 us | 4.923 | 4.044 | 3.496 | met |
-| wakeup_overshoot | at most 1.32 V | 1.203 | 1.202 | 1.207 | met |
-| psrr | at least 40 dB | 53.05 | 45.93 | 53.38 | met |
-| quiescent_current | at most 400 uA | 301.9 |  |  | met |
-| powerdown_current | at most 2 uA |  |  | 1.564 | met |
-| output_noise | at most 80 uV | 40.49 | 38.75 | 44.38 | stretch, met |
+| function_typical | at most 3 % | 0.1104 |  |  | met |
+| function_corners | at most 3 % | 0.1104 | 0.1315 | 0.4997 | met |
+| phase_margin | at least 45 deg | 55.85 | 60.06 | 48.25 | met |
+| bias_startup | at most 1 us | 0.2228 | 0.2776 | 0.1854 | met |
+| undershoot | at most 150 mV | 128.1 | 139.7 | 122.3 | met |
+| wakeup_time | at most 5 us | 3.221 | 3.655 | 2.988 | met |
+| wakeup_overshoot | at most 1.32 V | 1.204 | 1.202 | 1.209 | met |
+| psrr | at least 40 dB | 53.12 | 46.01 | 53.43 | met |
+| quiescent_current | at most 400 uA | 301.7 |  |  | met |
+| powerdown_current | at most 2 uA |  |  | 1.594 | met |
+| output_noise | at most 80 uV | 38.19 | 36.65 | 41.94 | stretch, met |
 | model_undershoot | at most 15 % |  |  |  | not built |
 | logic_bench | at most 0 |  |  |  | not built |
 | logic_reset | at most 0 |  |  |  | not built |
 | flow_routing | at most 0 |  |  |  | not built |
 | flow_setup | at least 0 ns |  |  |  | not built |
 | flow_hold | at least 0 ns |  |  |  | not built |
-| wakeup_time_load_ends | at most 5 us | 3.85 | 4.215 | 3.514 | met |
-| wakeup_overshoot_load_ends | at most 1.32 V | 1.209 | 1.208 | 1.211 | met |
-| rewake_time | at most 5 us | 3.408 | 3.796 | 2.97 | met |
-| rewake_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.204 | met |
-| phase_margin_mid_load | at least 45 deg | 52.7 | 60.98 | 47.29 | met |
+| wakeup_time_load_ends | at most 5 us | 3.233 | 3.878 | 3.302 | met |
+| wakeup_overshoot_load_ends | at most 1.32 V | 1.209 | 1.209 | 1.215 | met |
+| rewake_time | at most 5 us | 2.846 | 3.043 | 2.771 | met |
+| rewake_overshoot | at most 1.32 V | 1.202 | 1.201 | 1.21 | met |
+| phase_margin_mid_load | at least 45 deg | 51.96 | 61.02 | 46.08 | met |
 | step_overshoot | at most 1.32 V | 1.204 | 1.201 | 1.206 | met |
-| release_recovery | at most 2 us | 0.1755 | 0.1927 | 0.175 | met |
+| release_recovery | at most 2 us | 0.1755 | 0.1926 | 0.1751 | met |
 | release_dip | at least 1.164 V | 1.198 | 1.198 | 1.198 | met |
 | release_overshoot | at most 1.32 V | 1.308 | 1.313 | 1.321 | pending |
-| ramp_overshoot | at most 1.32 V | 1.201 | 1.2 | 1.203 | met |
-| ramp_dip | at least 1.05 V | 1.173 | 1.163 | 1.176 | met |
-| ramp_overshoot_step | at most 1.32 V | 1.211 | 1.199 | 1.203 | met |
-| ramp_dip_step | at least 1.05 V | 1.17 | 1.174 | 1.19 | met |
-| function_step_error | at most 3 % | 0.03528 | 0.08833 | 0.2055 | met |
-| ramp_overshoot_release | at most 1.32 V | 1.25 | 1.252 | 1.253 | met |
-| ramp_dip_release | at least 1.05 V | 1.181 | 1.173 | 1.179 | met |
-| function_release_error | at most 3 % | 0.6403 | 1.071 | 0.7729 | met |
-| rewake_error | at most 3 % | 0.09852 | 0.2234 | 0.2241 | met |
+| ramp_overshoot | at most 1.32 V | 1.202 | 1.201 | 1.203 | met |
+| ramp_dip | at least 1.05 V | 1.175 | 1.169 | 1.176 | met |
+| ramp_overshoot_step | at most 1.32 V | 1.202 | 1.2 | 1.203 | met |
+| ramp_dip_step | at least 1.05 V | 1.187 | 1.181 | 1.19 | met |
+| function_step_error | at most 3 % | 0.1025 | 0.1869 | 0.7115 | met |
+| ramp_overshoot_release | at most 1.32 V | 1.251 | 1.254 | 1.253 | met |
+| ramp_dip_release | at least 1.05 V | 1.182 | 1.174 | 1.178 | met |
+| function_release_error | at most 3 % | 0.6552 | 1.071 | 1.069 | met |
+| rewake_error | at most 3 % | 0.1399 | 0.2707 | 0.3883 | met |
 | pgood_band_wakeup | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_reference | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_function | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_step | at most 1.6 us | 0 | 0 | 0 | met |
-| pgood_band_release | at most 1.6 us | 0.135 | 0.152 | 0.153 | met |
+| pgood_band_release | at most 1.6 us | 0.137 | 0.167 | 0.153 | met |
 | pgood_band_rewake | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_edges | at most 1.6 us | 0 |  |  | met |
-| pgood_assert_wakeup | at most 6 us | 5.701 | 6.202 | 5.201 | pending |
-| pgood_assert_edges | at most 6 us | 6.8 |  |  | pending |
-| wakeup_time_edges | at most 5 us | 3.841 |  |  | met |
-| wakeup_time_reference | at most 5 us | 4.545 | 4.87 | 4.229 | met |
-| wakeup_overshoot_reference | at most 1.32 V | 1.203 | 1.202 | 1.207 | met |
+| pgood_assert_wakeup | at most 6 us | 4.602 | 4.902 | 4.401 | met |
+| pgood_assert_edges | at most 6 us | 5.202 |  |  | met |
+| wakeup_time_edges | at most 5 us | 3.225 |  |  | met |
+| wakeup_time_reference | at most 5 us | 3.895 | 3.917 | 3.653 | met |
+| wakeup_overshoot_reference | at most 1.32 V | 1.205 | 1.203 | 1.209 | met |
 | vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001595 | met |
-| vddl_absent_current | at most 2 uA | 0.002495 | 0.001741 | 0.1274 | met |
-| accuracy_budget_low | at least 1.172 V | 1.192 | 1.191 | 1.194 | met |
-| accuracy_budget_high | at most 1.228 V | 1.211 | 1.21 | 1.213 | met |
-| quiet_output | at most 5 mV | 0.005 | 0.006 | 0.017 | met |
-| quiet_idle_light | at most 250 uA | 254 | 183.5 | 357 | pending |
-| quiet_idle_heavy | at most 400 uA | 341.9 | 279.9 | 444.3 | pending |
+| vddl_absent_current | at most 2 uA | 0.002518 | 0.001741 | 0.1274 | met |
+| accuracy_budget_low | at least 1.172 V | 1.194 | 1.193 | 1.196 | met |
+| accuracy_budget_high | at most 1.228 V | 1.208 | 1.208 | 1.209 | met |
+| quiet_output | at most 5 mV | 0.006 | 0.005 | 0.021 | met |
+| quiet_idle_light | at most 250 uA | 243.3 | 176.8 | 342.2 | pending |
+| quiet_idle_heavy | at most 400 uA | 329.9 | 271.7 | 427.6 | pending |
 | power_good_rise | at most 1.172 V | 1.17 |  |  | met |
 | power_good_fall | at least 1.164 V | 1.166 |  |  | met |
-| power_good_delay | at most 1300 ns | 1005 | 1285 | 680.4 | met |
+| power_good_delay | at most 1300 ns | 721.4 | 822.9 | 569.3 | met |
 | power_good_current | at most 5 uA | 4.113 |  |  | met |
-| power_good_off_current | at most 0.05 uA |  |  | 0.0003101 | met |
+| power_good_off_current | at most 0.05 uA |  |  | 0.0003077 | met |
 | power_good_off_level | at most 0.1 V | 6.277e-08 | 1.247e-08 | 7.287e-07 | met |
 
 The drawn core alone is judged in signoff/core.toml: DRC and LVS pass, the
 planted layout fault divider_fb_via fails LVS, and core_accuracy reads
 0.083 %, 0.049 % and 0.224 % (typical, slow, fast; core extracted, the other
-blocks schematic; clean-clone CI run of commit a91055d), which signoff marks
+blocks schematic; signoff run of signoff/core.toml on commit 4ff7dde), which signoff marks
 as schematic while the other blocks have no layout (a pending tool row).
 
 The planted fault bias_no_startup (the bias cell's start-up device tied off)
@@ -123,9 +122,9 @@ makes bias_startup fail in the sign-off run, so the row catches it. The rows
 model_undershoot, logic_bench, logic_reset, flow_routing, flow_setup and
 flow_hold have nothing to measure yet.
 
-The loop gain and load step below are from the signoff run of
-signoff/ldo.toml on the same netlists at typical, with the core extracted
-(`make plots`, drawn from that run's folder). The
+The loop gain and load step below are from the same signoff run of
+signoff/ldo.toml at typical, with the core extracted (`make plots` with
+PLOT_RUNS set to that run's folder). The
 function scenario is still the first cut's, because the function benches of
 this release write no waveform file.
 
@@ -177,8 +176,10 @@ configuration (all at once, each log printed in turn), and prints
 signoff/pending. The clean-clone run of commit a91055d took 24 min 1 s with
 an empty HOME, and its longest single run, function_release at typical,
 took 6.1 min with eight runs at a time on the 8-core machine; the run of
-commit 0d954ec (documents only) took 26 min 10 s with the same values. No
-run was timed alone on an idle machine. While
+commit 0d954ec (documents only) took 26 min 10 s with the same values. The
+whole signoff run of signoff/ldo.toml on commit 4ff7dde, beside that of
+signoff/core.toml, spent 1350 s in its spec check. No run was timed alone
+on an idle machine. While
 designing, one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
@@ -209,29 +210,25 @@ that everything that failed is listed in signoff/pending.
 
 Everything not met or not built is listed in signoff/pending, which CI
 prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short
-(figures from the clean-clone CI run of commit a91055d, core extracted,
+(figures from the whole signoff run of commit 4ff7dde, core extracted,
 unless a line names another run):
 
-- The release peak at fast is 0.5 mV over its project row, and every size
+- The release peak at fast is 0.7 mV over its project row, and every size
   that lowered it cost the fast margin (design notes 1.21).
 - The pull-up's rest current follows the bias cell's, so the quiet bench's
-  idle current is over its project rows at fast, and one mismatch sample
-  is 4 uA over at typical (design notes 1.22).
-- A part with a 50 kOhm reference source asserts pgood after 6.20 us at
-  slow, and a part at the low edge of the accuracy window asserts it after
-  the end of the 7 us run: both wait on the power-good detector, which is
-  slow at a few millivolts of overdrive (design notes 4.8 and 4.11).
-- In one run the solver moved flip-flops of the sequencer to their other
-  state within one step; the rows still hold, and the finer charge
+  idle current is over its project rows at fast (342.2 and 427.6 uA), and
+  each of three attempts that lowered it raised the release peak at fast
+  (design notes 1.22).
+- In one earlier run the solver moved flip-flops of the sequencer to their
+  other state within one step; the rows still held, and the finer charge
   tolerance that removes it costs about 45 % more run time (design notes
   3.19).
 - At 0.1 mA the phase of the loop gain comes within a few degrees of
   -180 near 200 kHz, where its magnitude is about 40 dB, so the loop is
   conditionally stable there (design notes 1.24).
-- `make crossings` ran every bench at all six crossings (design notes 6.2).
-  The release peak misses there as at fast, and with a 50 kOhm reference
-  source pgood is late at ss, 1.6 V, -20 C and the wake-up is late at ss,
-  2.0 V, 105 C.
+- `make crossings` ran every bench at all six crossings on commit 4ff7dde
+  (design notes 6.2). The release peak misses at the two hot crossings as
+  at fast; every other row is met there.
 - signoff marks core_accuracy as schematic while the other blocks have no
   layout (a tool row), and its DRC passes an N+ area that reaches 44 um
   from a tie, which scripts/kit_rules.py fails (a tool row).
