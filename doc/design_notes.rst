@@ -878,15 +878,15 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    2 mV, so it was not kept.
 
    The faster first stage made the detector chatter: in the staircase bench
-   at typical, three of ten samples toggled power_good two or three times
-   within 10 ns at a threshold, and the bench then read a rising threshold
-   of 1.165 V off the chatter (signoff sim of power_good with the netlist
+   at typical, five of ten samples read a rising threshold of 1.165 V, the
+   staircase's first step, off power_good toggling two or three times
+   within 10 ns as it fell (signoff sim of power_good with the netlist
    changed by hand, /tmp/work/pgc_typical, not kept). In a copy that saves
    the detector's nodes (/tmp/work/h/chat, not kept) good_hv crossed the
    first inverter's threshold slowly, and each edge of good_sw moved sense,
-   vref and the tail node by 3 to 7 mV through the tap switch MSA (4 um)
-   and the pair, more than the hysteresis of about 0.8 mV at sense. MSA is
-   now 1 um wide. On copies of the bench (/tmp/work/h, not kept) that
+   vref and the tail node by 3 to 7 mV, more than the hysteresis of about
+   0.8 mV at sense; the tap switch MSA (4 um) was the likely path, since
+   the chatter went with a narrower one. MSA is now 1 um wide. On copies of the bench (/tmp/work/h, not kept) that
    removed the chatter at typical in samples 1, 2 and 6 and at fast; a
    positive-feedback load on the second stage removed it only with the
    1 um MSA and stopped one fast run on "timestep too small", so it was not
