@@ -41,10 +41,11 @@ detector of design notes 4.12, the soft-start resistor of 4.13 and the
 1 fF node shunt of 3.20). Corners are typical (tt, 1.8 V, 27 C), slow (ss,
 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). Rows with mismatch samples give
 the worst sample, or the 3-sigma bound where the row is statistical. The
-detector's three new devices in the netlist change which mismatch draw each
-later device gets, so the sampled rows are new draws, not the last
-release's parts. Rows marked pending are listed in signoff/pending with
-their reasons.
+sampled rows read other values than on commit a91055d (vout_accuracy 0.31
+to 0.42 % against 0.54 to 0.70 %) with the regulation path unchanged; the
+likely cause is that the detector's three new devices shift the mismatch
+draws of the devices after them, which was not traced. Rows marked pending
+are listed in signoff/pending with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
