@@ -822,9 +822,13 @@ C {devices/lab_pin.sym} -960 80 2 0 {name=l40 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} -1060 160 2 0 {name=l41 sig_type=std_logic lab=clamp_ref}
 T {cascode: holds the pair drain
 at casc + Vsg, so the output
-node is free of its 160 um drain} -170 -165 0 0 0.2 0.2 {layer=8}
+node is free of its 160 um drain;
+10/1 um: drain small against
+MP2's, Vsg low enough to leave
+the pair 0.2 V at ss, 1.6 V, -20 C} -170 -165 0 0 0.2 0.2 {layer=8}
 T {matched to MC1} 420 -190 0 0 0.2 0.2 {layer=8}
-T {clamp: stops the output below
+T {clamp: 1/1 um, a weak device
+on the 7/16 tap; stops the output below
 the cascode source, so MP2
 never enters triode and sense
 never sees its full gate} 560 -160 0 0 0.2 0.2 {layer=8}
