@@ -454,7 +454,7 @@ row passives {
     {RZ    rppd    {0.5 36.5 2}    {gate zero vss}}
     {CZ    cmim    {21}            {drive zero}}
     {RBP   rppd    {0.5 40.5 12}   {bias_p sense_p vss}}
-    {CSP   cmim    {40}            {vout sense_p}}
+    {CSP   cmim    {56}            {vout sense_p}}
     {RBNA  rppd    {0.5 30.375 2}  {bias_n mid_n vss}}
     {RBNB  rppd    {0.5 30.375 6}  {mid_n sense_n vss}}
     {CSN   cmim    {40}            {vout sense_n}}
@@ -493,11 +493,11 @@ row sink {
                                  {mirror mirror mirror mirror mirror mirror} vss}}
     {MF    pmos {2 2 10}       {vin ibias_buf gate vin}}
     {MRG   pmos {1 5 1}        {bias_p gate vin vin}}
-    {MGS   nmos {2 0.5 12}     {vss gsink gate vss}}
+    {MGS   nmos {2 0.5 13}     {vss gsink gate vss}}
     {MGD   nmos {2 0.5 2}      {gsink gsink vss vss}}
-    {MAP   pmos {4 0.5 3}      {boost sense_p vin vin}}
-    {MGP   pmos {4 0.5 24}     {gsink sense_p vin vin}}
-    {MBP2  pmos {4 0.5 20}     {bias_p bias_p vin vin}}
+    {MAP   pmos {8 0.5 3}      {boost sense_p vin vin}}
+    {MGP   pmos {8 0.5 24}     {gsink sense_p vin vin}}
+    {MBP2  pmos {8 0.5 20}     {bias_p bias_p vin vin}}
     {MBPE  nmos {1 0.45 1}     {bias_p amp_en fast_on_p vss}}
     {MBP1  nmos {1 0.45 1}     {fast_on_p limit_ref vss vss}}
 } 64.0
@@ -514,9 +514,9 @@ row source {
     {MAM   pmos {4 0.5 1}      {boost tail_n vin vin}}
     {MUS   pmos {4 0.4 16}     {vin gsrc gate vin}}
     {MUD   pmos {4 0.4 2}      {gsrc gsrc vin vin}}
-    {MUN   nmos {2 0.5 50}     {vss sense_n gsrc vss}}
+    {MUN   nmos {10 0.5 10}     {vss sense_n gsrc vss}}
     {MAN   nmos {2 0.5 3}      {tail_n sense_n vss vss}}
-    {MBN2  nmos {2 0.5 10}     {bias_n bias_n vss vss}}
+    {MBN2  nmos {10 0.5 2}     {bias_n bias_n vss vss}}
     {MRND  nmos {2 1 1}        {replica_n replica_n vss vss}}
     {MRNS  nmos {2 1 1}        {bias_n replica_n vss vss}}
 } 36.0

@@ -297,13 +297,14 @@ C {devices/lab_pin.sym} -60 780 0 0 {name=l20 sig_type=std_logic lab=gate}
 C {devices/lab_wire.sym} 130 860 0 0 {name=l21 sig_type=std_logic lab=bias_p}
 C {sg13g2_pr/sg13_hv_pmos.sym} 310 780 0 1 {name=MBP2
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=20
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {2 uA diode} 365 770 0 0 0.2 0.2 {layer=8}
+T {2 uA diode,
+8 um fingers as MGP} 365 760 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 270 920 0 0 {name=MBPE
 l=0.45u
 w=1u
@@ -339,27 +340,28 @@ m=1
 T {with CSP near 1 us} 420 875 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 570 800 0 0 {name=CSP
 model=cap_cmim
-w=40u
-l=40u
+w=56u
+l=56u
 m=1
 spiceprefix=X}
-T {couples vout
-onto sense_p} 650 785 0 0 0.2 0.2 {layer=8}
+T {couples 0.9 of
+the droop onto
+sense_p} 650 775 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 530 750 0 0 {name=l25 sig_type=std_logic lab=vout}
 C {devices/lab_wire.sym} 670 860 0 0 {name=l26 sig_type=std_logic lab=sense_p}
 C {sg13g2_pr/sg13_hv_pmos.sym} 730 860 0 0 {name=MGP
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=24
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {weak inversion,
-exponential in
-the droop; 1.2:1
-of MBP2 for a
-fast gsink} 815 835 0 0 0.2 0.2 {layer=8}
+T {weak inversion, 1.2:1
+of MBP2 for a fast gsink;
+8 um fingers keep it
+exponential deep into
+a hot droop} 815 800 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 770 980 0 1 {name=MGD
 l=0.5u
 w=2u
@@ -375,11 +377,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 930 980 0 0 {name=MGS
 l=0.5u
 w=2u
 ng=1
-m=12
+m=13
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {1:6 gate sink} 1010 975 0 0 0.2 0.2 {layer=8}
+T {1:6.5 gate sink} 1010 975 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1010 900 2 0 {name=l28 sig_type=std_logic lab=gate}
 N 1310 700 2590 700 {lab=vin}
 N 1370 750 1370 700 {lab=vin}
@@ -506,9 +508,9 @@ in SOFT and ON} 1640 850 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1830 860 2 0 {name=l35 sig_type=std_logic lab=amp_en_b}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1770 980 0 1 {name=MBN2
 l=0.5u
-w=2u
+w=10u
 ng=1
-m=10
+m=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -564,14 +566,16 @@ C {devices/lab_pin.sym} 2140 790 0 0 {name=l37 sig_type=std_logic lab=vout}
 C {devices/lab_wire.sym} 2250 910 0 0 {name=l38 sig_type=std_logic lab=sense_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2320 910 0 0 {name=MUN
 l=0.5u
-w=2u
+w=10u
 ng=1
-m=50
+m=10
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {weak inversion,
-overshoot sense} 2400 900 0 0 0.2 0.2 {layer=8}
+T {weak inversion, overshoot
+sense; 10 um fingers as
+MBN2 put few drains on
+gsrc, for its pole} 2400 845 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2360 780 0 1 {name=MUD
 l=0.4u
 w=4u
@@ -656,14 +660,15 @@ on an overshoot,
 C {devices/lab_pin.sym} 40 1620 0 0 {name=l44 sig_type=std_logic lab=sense_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1480 0 0 {name=MAP
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=3
 model=sg13_hv_pmos
 spiceprefix=X
 }
 T {extra tail current
-on a droop} 580 1460 0 0 0.2 0.2 {layer=8}
+on a droop, 3/20
+of MBP2} 580 1460 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 440 1480 0 0 {name=l45 sig_type=std_logic lab=sense_p}
 C {devices/lab_pin.sym} 580 1560 2 0 {name=l46 sig_type=std_logic lab=boost}
 N 800 1400 930 1400 {lab=vin}
