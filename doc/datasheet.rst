@@ -47,7 +47,7 @@ gate buffer    gate_buffer         NMOS driver into a 1:286 diode slice of the p
                                    with a 20 uA floor; soft-start bound of 1.04 mA into the
                                    driver, released by a switch in ON; pull-up to vin when
                                    off; class-AB fast path: droop
-                                   sense (2.4 pF MIM, weak-inversion PMOS) into a 1:6 gate
+                                   sense (4.7 pF MIM, weak-inversion PMOS) into a 1:6.5 gate
                                    sink, overshoot sense (2.4 pF MIM, weak-inversion NMOS)
                                    into a 1:8 gate pull-up, and an adaptive tail into the
                                    amplifier; a 2 uA tail floor
@@ -81,9 +81,12 @@ a few of the crossover.
 The fast path's sense nodes are AC-coupled from vout and biased at rest by 2
 uA diodes through long rppd resistors, with a weak replica of the pass current
 on each. A droop lowers the PMOS sense's gate and its current grows by
-exp(v/(n Vt)); through its diode and a 1:6 mirror it sinks the pass gate
-directly. An overshoot does the same through the NMOS sense and a 1:8 PMOS
-pull-up. Both senses also add current to the amplifier's tail, which the pair
+exp(v/(n Vt)); through its diode and a 1:6.5 mirror it sinks the pass gate
+directly. The PMOS sense and its diode are drawn wide for their current,
+so the sense stays in weak inversion, and exponential, deep into a droop;
+this carries the 1 to 20 mA step hot at 1.6 V, where the pass gate must
+swing furthest. An overshoot does the same through the NMOS sense and a
+1:8 PMOS pull-up. Both senses also add current to the amplifier's tail, which the pair
 steers with the sign of the error, so at rest the added current is common mode
 and adds no offset. The sense biases are switched on with the amplifier, in
 SOFT and ON, so the soft-start loop has the same zero as the regulating loop
@@ -178,41 +181,45 @@ of 1 to 50 kOhm, and the wake-up bench runs at both ends.
 5. Performance
 ==============
 
-The figures below are from the whole signoff run of commit 4ff7dde, with
+The figures below are from the whole signoff run of commit 4274269, with
 the regulation core extracted and the other blocks as schematics with
 junction areas and estimated wire loads,
 at the three corners of the specification: typical (tt, 1.8 V, 27 C), slow
 (ss, 1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). The undershoot is the worse
-of two 1 to 20 mA steps, the second of which comes 3 us after a release. The
-loop gain at 10 kHz is printed by the stability bench beside the margin.
+of two 1 to 20 mA steps, the second of which comes 3 us after a release.
+The undershoot at 1.6 V and 105 C runs each corner's process and passives
+there (project row undershoot_hot), because the pass gate swings furthest
+hot at low supply. The loop gain at 10 kHz is printed by the stability
+bench beside the margin.
 
 ==================================  =========  ========  ========  =========
 Parameter                           Limit      Typical   Slow      Fast
 ==================================  =========  ========  ========  =========
-Output error, 10 mismatch draws     <= 3 %     0.31 %    0.39 %    0.42 %
-Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.17 %    0.13 %    0.22 %
-Phase margin, 0.1 mA                >= 45 deg  55.8 deg  60.1 deg  48.3 deg
-Crossover, 0.1 mA                              2.84 MHz  2.91 MHz  2.52 MHz
-Phase margin, 1 and 5 mA            >= 45 deg  52.0 deg  61.0 deg  46.1 deg
-Phase margin, 20 mA                 >= 45 deg  58.5 deg  69.7 deg  53.9 deg
-Crossover, 20 mA                               32.3 MHz  22.1 MHz  40.3 MHz
-Loop gain at 10 kHz, 20 mA                     78.1 dB   59.0 dB   84.7 dB
-Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  128.1 mV  139.7 mV  122.3 mV
-Peak after the step up              <= 1.32 V  1.204 V   1.201 V   1.206 V
-Peak after a release                <= 1.32 V  1.308 V   1.313 V   1.3207 V
-PSRR, 10 kHz, 20 mA                 >= 40 dB   53.1 dB   46.0 dB   53.4 dB
-Wake-up to 2 %, 5 mA                <= 5 us    3.22 us   3.65 us   2.99 us
+Output error, 10 mismatch draws     <= 3 %     0.38 %    0.32 %    0.56 %
+Output error, 1.6/2.0 V, -20/105 C  <= 3 %     0.18 %    0.14 %    0.25 %
+Phase margin, 0.1 mA                >= 45 deg  53.9 deg  57.1 deg  48.0 deg
+Crossover, 0.1 mA                              2.85 MHz  2.89 MHz  2.56 MHz
+Phase margin, 1 and 5 mA            >= 45 deg  54.4 deg  63.1 deg  46.3 deg
+Phase margin, 20 mA                 >= 45 deg  60.2 deg  73.0 deg  54.4 deg
+Crossover, 20 mA                               31.2 MHz  20.8 MHz  39.9 MHz
+Loop gain at 10 kHz, 20 mA                     78.4 dB   59.5 dB   84.6 dB
+Undershoot, 1 to 20 mA in 100 ns    <= 150 mV  112.3 mV  120.8 mV  110.2 mV
+Undershoot at 1.6 V and 105 C       <= 150 mV  134.8 mV  147.3 mV  124.3 mV
+Peak after the step up              <= 1.32 V  1.204 V   1.202 V   1.207 V
+Peak after a release                <= 1.32 V  1.306 V   1.315 V   1.3224 V
+PSRR, 10 kHz, 20 mA                 >= 40 dB   53.0 dB   46.0 dB   52.1 dB
+Wake-up to 2 %, 5 mA                <= 5 us    3.23 us   3.68 us   3.00 us
 Wake-up peak, 5 mA                  <= 1.32 V  1.204 V   1.202 V   1.209 V
 Bias start-up                       <= 1 us    0.22 us   0.28 us   0.19 us
-Quiescent current, 0.1 mA           <= 400 uA  215.3 uA
-Quiescent current, 20 mA            <= 400 uA  301.7 uA
-Powered-down current                <= 2 uA                        1.59 uA
-Output noise, 10 Hz to 100 kHz      <= 80 uV   38.2 uV   36.6 uV   41.9 uV
+Quiescent current, 0.1 mA           <= 400 uA  212.0 uA
+Quiescent current, 20 mA            <= 400 uA  298.7 uA
+Powered-down current                <= 2 uA                        1.63 uA
+Output noise, 10 Hz to 100 kHz      <= 80 uV   38.0 uV   36.4 uV   41.9 uV
 ==================================  =========  ========  ========  =========
 
-The 0.1 and 20 mA wake-ups settle in 2.99 to 3.88 us at every corner, and
-with the reference's source at 1 and 50 kOhm in at most 3.92 us. pgood
-rises at most 4.90 us after en at 5 mA with either source, and at 5.20 us
+The 0.1 and 20 mA wake-ups settle in 3.00 to 3.91 us at every corner, and
+with the reference's source at 1 and 50 kOhm in at most 3.97 us. pgood
+rises at most 5.00 us after en at 5 mA with either source, and at 5.30 us
 for a part at the low edge of the accuracy window (1.172 V).
 
 The whole circuit, with the sequencer on the kit's standard-cell transistors,
@@ -225,14 +232,14 @@ after each ramp, is given below, from the same run.
 =================  ========  ========  ========
 Run                Typical   Slow      Fast
 =================  ========  ========  ========
-function           0.11 %    0.13 %    0.50 %
-function_step      0.10 %    0.19 %    0.71 %
-function_release   0.66 %    1.07 %    1.07 %
-rewake             0.14 %    0.27 %    0.39 %
+function           0.13 %    0.17 %    0.48 %
+function_step      0.13 %    0.17 %    0.75 %
+function_release   0.64 %    1.00 %    0.87 %
+rewake             0.12 %    0.46 %    0.26 %
 =================  ========  ========  ========
 
-The re-wake settles in 2.85, 3.04 and 2.77 us (typical, slow, fast) with
-peaks of at most 1.210 V; the soft-start loop has the fast path's zero
+The re-wake settles in 2.84, 3.06 and 3.12 us (typical, slow, fast) with
+peaks of at most 1.252 V; the soft-start loop has the fast path's zero
 (design notes 1.26).
 
 The loop gain and load step below are from the same run, at typical, with
@@ -328,7 +335,7 @@ fingers around the common tail with a dummy at each end; the amplifier's
 mirror is ABBA in 2 um fingers with shorted dummies; the divider is one
 array of 14 rppd units with a dummy at each end, interleaved so that both
 legs share their centroid; the MIMs sit side by side in the bottom row. The
-core measures 239.7 um by 217.2 um (52,068 um2) and passes the kit's DRC and
+core measures 255.7 um by 226.6 um (57,942 um2) and passes the kit's DRC and
 LVS in signoff/core.toml, where the planted fault divider_fb_via (a missing
 Via3 on fb) fails LVS. scripts/kit_rules.py measures LU.b and the wide-metal
 spacing rules on the same GDS.
@@ -338,9 +345,12 @@ spacing rules on the same GDS.
 The macro's runs in signoff/ldo.toml simulate this core extracted, with
 the pass device, bias cell, level shifters and power_good as schematics
 carrying their estimated wire loads. Summed over every capacitor on the net
-in the extracted netlist of the clean-clone CI run of commit 74e09b2, the
-extracted wiring is 37 fF on fb, 45 fF on drive, 20 fF on zero, 77 fF on
-boost and 178 fF on gate. signoff/core.toml judges core_accuracy but marks
+in the extracted netlist of commit 4274269, the extracted wiring is 38 fF
+on fb, 44 fF on drive, 19 fF on zero, 83 fF on boost, 48 fF on gsrc and
+186 fF on gate. The fast corner's margin at 5 mA is most sensitive to
+drive and gsrc: with all the capacitance on either net removed from the
+previous core's extracted netlist, it rose by 14 and 4 deg (design notes
+1.27). signoff/core.toml judges core_accuracy but marks
 the row as schematic while those blocks have no layout (a pending row).
 
 9. Limitations
@@ -349,8 +359,8 @@ the row as schematic while those blocks have no layout (a pending row).
 This release has the open items below. Each is a row of signoff/pending,
 which CI prints.
 
-- The output peaks 0.7 mV above 1.32 V after a 20 to 1 mA release at the
-  fast corner (whole signoff run of commit 4ff7dde, core extracted), and
+- The output peaks 2.4 mV above 1.32 V after a 20 to 1 mA release at the
+  fast corner (whole signoff run of commit 4274269, core extracted), and
   1.337 V at the crossing ss, 2.0 V, 105 C:
   the pass gate couples through Cz into the driver, and the pull-up is in
   triode at the peak (design notes 1.21).

@@ -308,8 +308,10 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    the pull-up or the amplifier adds at rest adds to the loop gain at 30 to
    40 MHz at fast, so no size meets both rows. With the core of note 1.25
    the peak at fast is 1.3205 V (clean-clone CI run of commit b0c332b, core
-   extracted), and 1.3207 V with the node shunt of note 3.20 (whole signoff
-   run of commit 4ff7dde, core extracted). The row is pending.
+   extracted), 1.3207 V with the node shunt of note 3.20 (whole signoff
+   run of commit 4ff7dde, core extracted) and 1.3224 V with the gate sink of
+   note 1.27 (whole signoff run of commit 4274269, core extracted). The row
+   is pending.
 
 1.22 Idle current at fast (open)
    The pull-up's rest current follows the bias cell's current: before note
@@ -342,7 +344,10 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    already over its row at fast. With this pull-up the two rows and the
    release peak at fast cannot all be met; a pull-up whose rest current
    does not set its drive at the release is the way left, not tried.
-   Both rows are pending.
+   With the gate sink of note 1.27 (whole signoff run of commit 4274269,
+   core extracted) the worst samples read 352.7 and 439.7 uA at fast and
+   249.4 uA at typical and 0.1 mA, with the nominal part at typical at
+   210.1 uA against 211.2 uA before. Both rows are pending.
 
 1.23 Late disturbances of the wake-up at typical (closed by 1.26)
    The clean-clone CI run of commit e380b69 shows two at typical: in the re-
@@ -451,6 +456,71 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    um, 243 um in ON as before) with MBNS on full_drive_b. In ON nothing
    changes but MBNS's junction on sense_n. No row bounds the SOFT margin;
    the wake-up and re-wake rows judge its effect.
+
+1.27 Undershoot hot at low supply
+   The undershoot row holds the load_step bench at the three corners, and
+   the slow corner is cold. Hot at low supply the bench read 172.7 mV at
+   ss, 1.6 V, 105 C (res, cap and hbt wcs) and 156.8 mV at tt, 1.6 V,
+   105 C (signoff sim of load_step on commit 845a55a, core extracted).
+   Hot, the pass device needs a wider gate swing for the same step (0.94
+   to 0.42 V between 1 and 20 mA, against 0.81 to 0.38 V at slow), while
+   the fast path moves the gate at about the cold rate. A probe of the
+   schematic core (copies of the deck saving the gate buffer's nodes and
+   device currents, /tmp/w, not kept) showed why the rate is fixed: MGS
+   peaks at about 125 uA hot and cold, the pass-replica diode MDS takes up
+   to 80 uA of it by the end of the edge, and the driver MD is cut off for
+   the whole edge, because the gate's fall couples through Cz into drive.
+   The project row undershoot_hot now runs the bench at 1.6 and 2.0 V and
+   105 C on each corner's process, and make crossings runs ss and tt at
+   1.6 V, 105 C.
+
+   Every gain that the sink adds at rest costs margin at fast and 5 mA,
+   where the extracted core had 46.1 deg. Four attempts were run in copies
+   of the project with the core redrawn and extracted (/tmp/x, not kept),
+   each by the undershoot at ss, 1.6 V, 105 C and the fast margin at 5 mA:
+
+   a. More gain at rest. MGS of 14 and 16 (1:7 and 1:8) gave 160.9 and
+      149.6 mV at 42.7 and 39.8 deg, MAP of 6 gave 167.4 mV at 44.2 deg,
+      and MD of 40 to 100 um moved the undershoot by at most 1 mV and cost
+      margin at either end.
+   b. More growth for the same rest current. A 56 um CSP couples 0.9 of
+      the droop onto sense_p in place of 0.87 (163.2 mV at 45.5 deg), and
+      MGP, MBP2 and MAP at twice the width for the same currents stay
+      exponential deeper into the droop (with the 56 um CSP, 152.7 mV at
+      45.1 deg). On top of that each unit of MGS gave about 4.5 mV for
+      2 deg.
+   c. A sink that conducts only above a threshold current: a copy of MGP
+      against a 4 uA sink from limit_ref, its excess mirrored 1:6 onto the
+      gate. It gave 139.9 mV at 46.8 deg and idles at under 1 nA, so its
+      gain is in no .ac run. The architecture (Ledro regulator:
+      architecture and budgets, section 1) rules out any threshold in the
+      loop while ON, so it was not kept.
+   d. A 2.4 mm pass device: 160.2 mV at 36.7 deg.
+
+   The margin itself went to the drawn core's wiring. With every capacitor
+   on drive removed from the extracted netlist (44 fF, of which 18 fF to
+   the substrate) the fast margin at 5 mA was 59.7 deg, the schematic's
+   figure, and without gsrc's 69 fF it was 50.1 deg. MCL's body moved from
+   drive to vin gained 1.2 deg but raised the release peak at slow to
+   1.3202 V, so it was dropped. MUN drawn as ten 10 um fingers in place of
+   fifty 2 um ones, with MBN2 in the same fingers so that the 1:5 ratio and
+   the rest current hold, has fewer drains on gsrc (48 fF in place of
+   69 fF) and gave back about 3 deg.
+
+   Built: attempt b with MGS of 13 (1:6.5) and the 10 um fingers of MUN and
+   MBN2. MGP, MBP2 and MAP are drawn in 8 um fingers and CSP is 56 um
+   square, and the core grew to 255.7 by 226.6 um. In the whole signoff run
+   of commit 4274269 (core extracted) undershoot_hot reads 147.3 mV at
+   slow's process and 1.6 V, 134.8 mV at typical's and 124.3 mV at fast's,
+   and the undershoot row 112.3, 120.8 and 110.2 mV (typical, slow, fast;
+   128.1, 139.7 and 122.3 mV before). The fast margins are 48.0 deg at
+   0.1 mA and 46.3 deg at 5 mA (48.3 and 46.1 deg before), and the typical
+   margin at 0.1 mA fell from 55.8 to 53.9 deg. Other figures moved within
+   their rows: the release peak at fast rose from 1.3207 to 1.3224 V (note
+   1.21), and at fast the re-wake peaks at 1.252 V and settles in 3.12 us
+   (1.210 V and 2.77 us before), and the wake-ups at 0.1 and 20 mA peak
+   at 1.230 V (1.215 V); no node inside the core was saved in those runs, so the
+   cause of the re-wake change is not known.
 
 2. Bias cell and level shifter
 ==============================

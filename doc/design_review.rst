@@ -274,3 +274,25 @@ results table of the README.
        when pgood is high with the output outside 3 % for longer than that.
      - The pgood_band rows of wakeup, wakeup_edge, function,
        function_step, function_release and rewake
+
+3. Later findings
+=================
+
+The table below gives a fault found after the reviews, by a run at a
+crossing of the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - 1 to 20 mA step at ss, 1.6 V, 105 C: 172.7 mV.
+     - high
+     - Wider droop sense, 56 um CSP, 1:6.5 sink, MUN in 10 um fingers
+       (design notes 1.27).
+     - Project row undershoot_hot; make crossings

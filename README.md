@@ -36,75 +36,79 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 The table below gives each row of the specification and of the project's own
 review with its worst figure at each corner, on the regulation core as
 extracted from its layout and the other blocks as schematics. Every figure is
-from the whole signoff run of signoff/ldo.toml on commit 4ff7dde (the
-detector of design notes 4.12, the soft-start resistor of 4.13 and the
-1 fF node shunt of 3.20). Corners are typical (tt, 1.8 V, 27 C), slow (ss,
-1.6 V, -20 C) and fast (ff, 2.0 V, 105 C). Rows with mismatch samples give
-the worst sample, or the 3-sigma bound where the row is statistical. The
-sampled rows read other values than on commit a91055d (vout_accuracy 0.31
-to 0.42 % against 0.54 to 0.70 %) with the regulation path unchanged; the
-likely cause is that the detector's three new devices shift the mismatch
-draws of the devices after them, which was not traced. Rows marked pending
-are listed in signoff/pending with their reasons.
+from the whole signoff run of signoff/ldo.toml on commit 4274269 (the gate
+sink of design notes 1.27). Corners are typical (tt, 1.8 V, 27 C), slow (ss,
+1.6 V, -20 C) and fast (ff, 2.0 V, 105 C); undershoot_hot runs each corner's
+process and passives at 1.6 and 2.0 V and 105 C. Rows with mismatch samples
+give the worst sample, or the 3-sigma bound where the row is statistical.
+The sampled rows read other values than on commit 4ff7dde (vout_accuracy
+0.32 to 0.56 % against 0.31 to 0.42 %, and quiet_idle_light 249.4 uA at
+typical against 243.3 uA), while the nominal idle current at typical and
+0.1 mA is 210.1 uA against 211.2 uA (signoff sim of quiet with no samples on
+both commits); the likely cause is that the redrawn core's extraction
+orders its devices differently, so each sample draws other mismatch, which
+was not traced. Rows marked pending are listed in signoff/pending with
+their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| vout_accuracy | at most 3 % | 0.3137 | 0.3872 | 0.4182 | met |
-| vout_accuracy_range | at most 3 % | 0.1651 | 0.1256 | 0.224 | met |
-| function_typical | at most 3 % | 0.1104 |  |  | met |
-| function_corners | at most 3 % | 0.1104 | 0.1315 | 0.4997 | met |
-| phase_margin | at least 45 deg | 55.85 | 60.06 | 48.25 | met |
+| vout_accuracy | at most 3 % | 0.3777 | 0.3239 | 0.5584 | met |
+| vout_accuracy_range | at most 3 % | 0.1799 | 0.1351 | 0.2507 | met |
+| function_typical | at most 3 % | 0.1291 |  |  | met |
+| function_corners | at most 3 % | 0.1291 | 0.1707 | 0.4829 | met |
+| phase_margin | at least 45 deg | 53.85 | 57.08 | 48.01 | met |
 | bias_startup | at most 1 us | 0.2228 | 0.2776 | 0.1854 | met |
-| undershoot | at most 150 mV | 128.1 | 139.7 | 122.3 | met |
-| wakeup_time | at most 5 us | 3.221 | 3.655 | 2.988 | met |
+| undershoot | at most 150 mV | 112.3 | 120.8 | 110.2 | met |
+| wakeup_time | at most 5 us | 3.226 | 3.679 | 2.996 | met |
 | wakeup_overshoot | at most 1.32 V | 1.204 | 1.202 | 1.209 | met |
-| psrr | at least 40 dB | 53.12 | 46.01 | 53.43 | met |
-| quiescent_current | at most 400 uA | 301.7 |  |  | met |
-| powerdown_current | at most 2 uA |  |  | 1.594 | met |
-| output_noise | at most 80 uV | 38.19 | 36.65 | 41.94 | stretch, met |
+| psrr | at least 40 dB | 53 | 45.98 | 52.07 | met |
+| quiescent_current | at most 400 uA | 298.7 |  |  | met |
+| powerdown_current | at most 2 uA |  |  | 1.626 | met |
+| output_noise | at most 80 uV | 38.03 | 36.4 | 41.9 | stretch, met |
 | model_undershoot | at most 15 % |  |  |  | not built |
 | logic_bench | at most 0 |  |  |  | not built |
 | logic_reset | at most 0 |  |  |  | not built |
 | flow_routing | at most 0 |  |  |  | not built |
 | flow_setup | at least 0 ns |  |  |  | not built |
 | flow_hold | at least 0 ns |  |  |  | not built |
-| wakeup_time_load_ends | at most 5 us | 3.233 | 3.878 | 3.302 | met |
-| wakeup_overshoot_load_ends | at most 1.32 V | 1.209 | 1.209 | 1.215 | met |
-| rewake_time | at most 5 us | 2.846 | 3.043 | 2.771 | met |
-| rewake_overshoot | at most 1.32 V | 1.202 | 1.201 | 1.21 | met |
-| phase_margin_mid_load | at least 45 deg | 51.96 | 61.02 | 46.08 | met |
-| step_overshoot | at most 1.32 V | 1.204 | 1.201 | 1.206 | met |
-| release_recovery | at most 2 us | 0.1755 | 0.1926 | 0.1751 | met |
+| wakeup_time_load_ends | at most 5 us | 3.236 | 3.905 | 3.47 | met |
+| wakeup_overshoot_load_ends | at most 1.32 V | 1.209 | 1.209 | 1.23 | met |
+| rewake_time | at most 5 us | 2.841 | 3.064 | 3.12 | met |
+| rewake_overshoot | at most 1.32 V | 1.202 | 1.201 | 1.252 | met |
+| phase_margin_mid_load | at least 45 deg | 54.44 | 63.08 | 46.35 | met |
+| undershoot_hot | at most 150 mV | 134.8 | 147.3 | 124.3 | met |
+| step_overshoot | at most 1.32 V | 1.204 | 1.202 | 1.207 | met |
+| release_recovery | at most 2 us | 0.1616 | 0.1711 | 0.171 | met |
 | release_dip | at least 1.164 V | 1.198 | 1.198 | 1.198 | met |
-| release_overshoot | at most 1.32 V | 1.308 | 1.313 | 1.321 | pending |
+| release_overshoot | at most 1.32 V | 1.306 | 1.315 | 1.322 | pending |
 | ramp_overshoot | at most 1.32 V | 1.202 | 1.201 | 1.203 | met |
-| ramp_dip | at least 1.05 V | 1.175 | 1.169 | 1.176 | met |
-| ramp_overshoot_step | at most 1.32 V | 1.202 | 1.2 | 1.203 | met |
-| ramp_dip_step | at least 1.05 V | 1.187 | 1.181 | 1.19 | met |
-| function_step_error | at most 3 % | 0.1025 | 0.1869 | 0.7115 | met |
-| ramp_overshoot_release | at most 1.32 V | 1.251 | 1.254 | 1.253 | met |
-| ramp_dip_release | at least 1.05 V | 1.182 | 1.174 | 1.178 | met |
-| function_release_error | at most 3 % | 0.6552 | 1.071 | 1.069 | met |
-| rewake_error | at most 3 % | 0.1399 | 0.2707 | 0.3883 | met |
+| ramp_dip | at least 1.05 V | 1.169 | 1.167 | 1.171 | met |
+| ramp_overshoot_step | at most 1.32 V | 1.202 | 1.201 | 1.204 | met |
+| ramp_dip_step | at least 1.05 V | 1.186 | 1.181 | 1.19 | met |
+| function_step_error | at most 3 % | 0.1264 | 0.166 | 0.7462 | met |
+| ramp_overshoot_release | at most 1.32 V | 1.251 | 1.253 | 1.254 | met |
+| ramp_dip_release | at least 1.05 V | 1.169 | 1.17 | 1.173 | met |
+| function_release_error | at most 3 % | 0.6382 | 0.9951 | 0.8694 | met |
+| rewake_error | at most 3 % | 0.1247 | 0.4603 | 0.2563 | met |
 | pgood_band_wakeup | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_reference | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_function | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_step | at most 1.6 us | 0 | 0 | 0 | met |
-| pgood_band_release | at most 1.6 us | 0.137 | 0.167 | 0.153 | met |
+| pgood_band_release | at most 1.6 us | 0.134 | 0.151 | 0.157 | met |
 | pgood_band_rewake | at most 1.6 us | 0 | 0 | 0 | met |
 | pgood_band_edges | at most 1.6 us | 0 |  |  | met |
-| pgood_assert_wakeup | at most 6 us | 4.602 | 4.902 | 4.401 | met |
-| pgood_assert_edges | at most 6 us | 5.202 |  |  | met |
-| wakeup_time_edges | at most 5 us | 3.225 |  |  | met |
-| wakeup_time_reference | at most 5 us | 3.895 | 3.917 | 3.653 | met |
+| pgood_assert_wakeup | at most 6 us | 4.602 | 5.002 | 4.401 | met |
+| pgood_assert_edges | at most 6 us | 5.302 |  |  | met |
+| wakeup_time_edges | at most 5 us | 3.231 |  |  | met |
+| wakeup_time_reference | at most 5 us | 3.902 | 3.965 | 3.669 | met |
 | wakeup_overshoot_reference | at most 1.32 V | 1.205 | 1.203 | 1.209 | met |
-| vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001595 | met |
-| vddl_absent_current | at most 2 uA | 0.002518 | 0.001741 | 0.1274 | met |
-| accuracy_budget_low | at least 1.172 V | 1.194 | 1.193 | 1.196 | met |
-| accuracy_budget_high | at most 1.228 V | 1.208 | 1.208 | 1.209 | met |
-| quiet_output | at most 5 mV | 0.006 | 0.005 | 0.021 | met |
-| quiet_idle_light | at most 250 uA | 243.3 | 176.8 | 342.2 | pending |
-| quiet_idle_heavy | at most 400 uA | 329.9 | 271.7 | 427.6 | pending |
+| vddl_absent_output | at most 0.1 V | 0.005352 | 0.005637 | 0.001594 | met |
+| vddl_absent_current | at most 2 uA | 0.00265 | 0.001823 | 0.1595 | met |
+| accuracy_budget_low | at least 1.172 V | 1.195 | 1.194 | 1.196 | met |
+| accuracy_budget_high | at most 1.228 V | 1.207 | 1.206 | 1.21 | met |
+| quiet_output | at most 5 mV | 0.009 | 0.005 | 0.025 | met |
+| quiet_idle_light | at most 250 uA | 249.4 | 179.5 | 352.7 | pending |
+| quiet_idle_heavy | at most 400 uA | 337.1 | 275.7 | 439.7 | pending |
 | power_good_rise | at most 1.172 V | 1.17 |  |  | met |
 | power_good_fall | at least 1.164 V | 1.166 |  |  | met |
 | power_good_delay | at most 1300 ns | 721.4 | 822.9 | 569.3 | met |
@@ -114,8 +118,8 @@ are listed in signoff/pending with their reasons.
 
 The drawn core alone is judged in signoff/core.toml: DRC and LVS pass, the
 planted layout fault divider_fb_via fails LVS, and core_accuracy reads
-0.083 %, 0.049 % and 0.224 % (typical, slow, fast; core extracted, the other
-blocks schematic; signoff run of signoff/core.toml on commit 4ff7dde), which signoff marks
+0.089 %, 0.049 % and 0.251 % (typical, slow, fast; core extracted, the other
+blocks schematic; signoff run of signoff/core.toml on commit 4274269), which signoff marks
 as schematic while the other blocks have no layout (a pending tool row).
 
 The planted fault bias_no_startup (the bias cell's start-up device tied off)
@@ -124,8 +128,9 @@ model_undershoot, logic_bench, logic_reset, flow_routing, flow_setup and
 flow_hold have nothing to measure yet.
 
 The loop gain and load step below are from the same signoff run of
-signoff/ldo.toml at typical, with the core extracted (`make plots` with
-PLOT_RUNS set to that run's folder). The
+signoff/ldo.toml at typical, with the core extracted (the loop-gain and
+load-step functions of scripts/plots.py, with PLOT_RUNS set to that run's
+folder). The
 function scenario is still the first cut's, because the function benches of
 this release write no waveform file.
 
@@ -140,7 +145,7 @@ this release write no waveform file.
 The regulation core (error amplifier, gate buffer and divider) is drawn by
 layout/core.tcl in Magic with the kit's device generators, in seven rows
 joined by Metal4 tracks and Metal5 columns whose places the script sets. It
-measures 239.7 by 217.2 um, 52,068 um2, and passes the kit's DRC and LVS in
+measures 255.7 by 226.6 um, 57,942 um2, and passes the kit's DRC and LVS in
 signoff/core.toml. The macro's runs in signoff/ldo.toml simulate it
 extracted by layout/extract.tcl, with the parallel fingers of each device
 merged into one instance by scripts/merge_fingers.py (design notes 3.16).
@@ -211,13 +216,13 @@ that everything that failed is listed in signoff/pending.
 
 Everything not met or not built is listed in signoff/pending, which CI
 prints, and `signoff run` ends SIGNOFF OPEN while it holds a row. In short
-(figures from the whole signoff run of commit 4ff7dde, core extracted,
+(figures from the whole signoff run of commit 4274269, core extracted,
 unless a line names another run):
 
-- The release peak at fast is 0.7 mV over its project row, and every size
+- The release peak at fast is 2.4 mV over its project row, and every size
   that lowered it cost the fast margin (design notes 1.21).
 - The pull-up's rest current follows the bias cell's, so the quiet bench's
-  idle current is over its project rows at fast (342.2 and 427.6 uA), and
+  idle current is over its project rows at fast (352.7 and 439.7 uA), and
   each of three attempts that lowered it raised the release peak at fast
   (design notes 1.22).
 - In one earlier run the solver moved flip-flops of the sequencer to their
