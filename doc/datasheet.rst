@@ -120,8 +120,9 @@ pgood   output     logic            high in ON while the output is in its band
 ======  =========  ===============  ============================================
 
 vin must be within its range before en rises. While vddl is absent the level
-shifters hold every enable off and the pass gate at vin, so a rail that comes
-up first draws only leakage.
+shifters hold every enable off and the pass gate at vin, so a rail that is up
+before vddl draws only leakage. This holds only for a slow rail: a vin ramp of
+1 us with every enable off charges the domain through the pass device.
 
 4. Wake-up and power-down
 =========================
@@ -134,13 +135,18 @@ three cycles, and OFF lasts at least four cycles.
 =====  ============  =======  ======  ==========  =====  ===========================================
 State  Length        bias_en  amp_en  full_drive  pgood  Analog condition
 =====  ============  =======  ======  ==========  =====  ===========================================
-OFF    until en      0        0       0           0      pass gate at vin, soft-start node follows fb
+OFF    until en      0        0       0           0      pass gate at vin once vout has stopped
+                                                         falling, soft-start node follows fb
 BIAS   12 cycles     1        0       0           0      bias starts, amplifier output preset
 SOFT   24 cycles     1        1       0           0      reference ramps from fb, pass current bounded;
        and until                                         lasts until power_good is high
        power_good
 ON     until en low  1        1       1           0/1    bound released; pgood follows power_good
 =====  ============  =======  ======  ==========  =====  ===========================================
+
+With a loaded domain the pass device keeps conducting for some microseconds
+after the enables fall, because the fast path's droop sense holds the gate
+low while vout falls, so the domain ramps down rather than being cut off.
 
 The soft-start capacitor follows the feedback node while the regulator is
 off, so a wake-up ramps from the output's present voltage and a quick
