@@ -367,7 +367,7 @@ which CI prints.
 
 - The output peaks 2.4 mV above 1.32 V after a 20 to 1 mA release at the
   fast corner (whole signoff run of commit 4274269, core extracted), and
-  1.337 V at the crossing ss, 2.0 V, 105 C:
+  up to 1.358 V at the hot crossings (ss, 1.6 V, 105 C, design notes 6.2):
   the pass gate couples through Cz into the driver, and the pull-up is in
   triode at the peak (design notes 1.21).
 - The fast path's pull-up rests at a current that follows the bias cell's,

@@ -1087,6 +1087,47 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    as two draws of 50.
 
 6.2 Corner crossings
+   make crossings with JOBS=8 on the netlists of commit 4274269 (the gate
+   sink of note 1.27; core extracted, the other blocks schematic, nominal
+   devices; build/crossings, not kept) ran all six benches at all eight
+   crossings, ss and tt at 1.6 V and 105 C among them. It ran as two
+   processes, the second on a copy of the tree with only the three tt
+   crossings in its list, and the first was stopped once it had finished
+   the five ss and ff crossings. Their bench runs took 51 and 32 min, 56
+   min from the first start to the last end, and no run stopped. The only misses are release peaks, at the
+   four hot crossings: 1.338 V at ss, 2.0 V, 1.358 V at ss, 1.6 V,
+   1.331 V at ff, 1.6 V and 1.344 V at tt, 1.6 V, all at 105 C (note
+   1.21; at ss, 1.6 V, 105 C the core before note 1.27 gave 1.357 V). The
+   undershoot is at most 147.3 mV, at ss, 1.6 V, 105 C. By crossing:
+
+   - ss, 2.0 V, 105 C: bias start-up 0.236 us, error 0.135 %, margins 52.5
+     to 75.5 deg, undershoot 130.3 mV, release peak 1.338 V, wake-up 3.41
+     to 4.39 us with peaks up to 1.209 V, pgood at most 5.10 us, quiet
+     0.017 mV peak to peak and 227.4 and 311.9 uA idle at 0.1 and 20 mA.
+   - ss, 1.6 V, 105 C: 0.252 us, 0.115 %, 52.4 to 78.0 deg, 147.3 mV,
+     1.358 V, wake-up 3.52 to 4.45 us (peaks up to 1.205 V), pgood 5.10 us,
+     0.027 mV, 202.4 and 300.9 uA.
+   - ss, 1.6 V, -20 C: 0.278 us, 0.049 %, 57.1 to 73.0 deg, 120.8 mV,
+     1.315 V, wake-up 3.63 to 3.96 us (peaks up to 1.209 V), pgood 5.00 us,
+     0.004 mV, 148.3 and 243.1 uA.
+   - ff, 1.6 V, 105 C: 0.175 us, 0.208 %, 45.8 to 72.5 deg, 124.3 mV,
+     1.331 V, wake-up 2.88 to 3.69 us (peaks up to 1.219 V), pgood 4.40 us,
+     0.022 mV, 274.2 and 370.7 uA.
+   - ff, 1.6 V, -20 C: 0.210 us, 0.084 %, 51.6 to 73.3 deg, 96.2 mV,
+     1.289 V, wake-up 2.81 to 3.52 us (peaks up to 1.210 V), pgood 4.20 us,
+     0.002 mV, 208.5 and 299.8 uA.
+   - tt, 1.6 V, 105 C: 0.212 us, 0.153 %, 49.3 to 73.5 deg, 134.8 mV,
+     1.344 V, wake-up 3.18 to 4.06 us (peaks up to 1.208 V), pgood 4.70 us,
+     0.031 mV, 234.3 and 331.3 uA.
+   - tt, res wcs, cap bcs: 0.233 us, 0.080 %, 51.7 to 74.0 deg, 117.2 mV,
+     1.306 V, wake-up 3.06 to 3.75 us (peaks up to 1.211 V), pgood 4.50 us,
+     0.007 mV, 185.3 and 271.3 uA.
+   - tt, res bcs, cap wcs: 0.210 us, 0.101 %, 55.6 to 74.9 deg, 106.5 mV,
+     1.305 V, wake-up 3.07 to 4.02 us (peaks up to 1.208 V), pgood 4.60 us,
+     0.005 mV, 241.7 and 328.6 uA.
+
+   The earlier runs follow.
+
    make crossings with JOBS=8 on the netlists of commit 4ff7dde (the
    detector of note 4.12, the soft-start resistor of note 4.13 and the
    node shunt of note 3.20; core extracted, the other blocks schematic,

@@ -183,9 +183,12 @@ signoff/pending. The clean-clone run of commit a91055d took 24 min 1 s with
 an empty HOME, and its longest single run, function_release at typical,
 took 6.1 min with eight runs at a time on the 8-core machine; the run of
 commit 0d954ec (documents only) took 26 min 10 s with the same values. The
-whole signoff run of signoff/ldo.toml on commit 4ff7dde, beside that of
-signoff/core.toml, spent 1350 s in its spec check. No run was timed alone
-on an idle machine. While
+whole signoff run of signoff/ldo.toml on commit 4274269 took 34 min 43 s,
+with signoff/core.toml and, for its first minutes, three load_step runs
+beside it, and used 262 min of CPU time, so a machine of two cores would
+need over two hours for it. The wakeup bench's 15 runs of the whole macro
+take about 40 % of that time, and the undershoot_hot row's six load_step
+runs about 7 min. No run was timed alone on an idle machine. While
 designing, one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
@@ -232,9 +235,10 @@ unless a line names another run):
 - At 0.1 mA the phase of the loop gain comes within a few degrees of
   -180 near 200 kHz, where its magnitude is about 40 dB, so the loop is
   conditionally stable there (design notes 1.24).
-- `make crossings` ran every bench at all six crossings on commit 4ff7dde
-  (design notes 6.2). The release peak misses at the two hot crossings as
-  at fast; every other row is met there.
+- `make crossings` ran every bench at all eight crossings on commit 4274269
+  (design notes 6.2). The release peak misses at the four hot crossings as
+  at fast, up to 1.358 V at ss, 1.6 V, 105 C; every other row is met
+  there.
 - signoff marks core_accuracy as schematic while the other blocks have no
   layout (a tool row), and its DRC passes an N+ area that reaches 44 um
   from a tie, which scripts/kit_rules.py fails (a tool row).
