@@ -495,7 +495,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
       gain is in no .ac run. The architecture (Ledro regulator:
       architecture and budgets, section 1) rules out any threshold in the
       loop while ON, so it was not kept.
-   d. A 2.4 mm pass device: 160.2 mV at 36.7 deg.
+   d. A 2.4 mm pass device, with MCL's body on vin (below): 160.2 mV at
+      36.7 deg.
 
    The margin itself went to the drawn core's wiring. With every capacitor
    on drive removed from the extracted netlist (44 fF, of which 18 fF to
@@ -519,8 +520,8 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    their rows: the release peak at fast rose from 1.3207 to 1.3224 V (note
    1.21), and at fast the re-wake peaks at 1.252 V and settles in 3.12 us
    (1.210 V and 2.77 us before), and the wake-ups at 0.1 and 20 mA peak
-   at 1.230 V (1.215 V); no node inside the core was saved in those runs, so the
-   cause of the re-wake change is not known.
+   at 1.230 V (1.215 V). No node inside the core was saved in those runs,
+   so the cause of the re-wake change is not known.
 
 2. Bias cell and level shifter
 ==============================
@@ -1094,11 +1095,12 @@ not rerun on the final design. Notes 1.14 to 3.9 name their runs.
    processes, the second on a copy of the tree with only the three tt
    crossings in its list, and the first was stopped once it had finished
    the five ss and ff crossings. Their bench runs took 51 and 32 min, 56
-   min from the first start to the last end, and no run stopped. The only misses are release peaks, at the
-   four hot crossings: 1.338 V at ss, 2.0 V, 1.358 V at ss, 1.6 V,
-   1.331 V at ff, 1.6 V and 1.344 V at tt, 1.6 V, all at 105 C (note
-   1.21; at ss, 1.6 V, 105 C the core before note 1.27 gave 1.357 V). The
-   undershoot is at most 147.3 mV, at ss, 1.6 V, 105 C. By crossing:
+   min from the first start to the last end, and no run stopped. The only
+   misses are release peaks, at the four hot crossings: 1.338 V at ss,
+   2.0 V, 1.358 V at ss, 1.6 V, 1.331 V at ff, 1.6 V and 1.344 V at tt,
+   1.6 V, all at 105 C (note 1.21; at ss, 1.6 V, 105 C the core before
+   note 1.27 gave 1.357 V). The undershoot is at most 147.3 mV, at ss,
+   1.6 V, 105 C. By crossing:
 
    - ss, 2.0 V, 105 C: bias start-up 0.236 us, error 0.135 %, margins 52.5
      to 75.5 deg, undershoot 130.3 mV, release peak 1.338 V, wake-up 3.41

@@ -188,7 +188,13 @@ with signoff/core.toml and, for its first minutes, three load_step runs
 beside it, and used 262 min of CPU time, so a machine of two cores would
 need over two hours for it. The wakeup bench's 15 runs of the whole macro
 take about 40 % of that time, and the undershoot_hot row's six load_step
-runs about 7 min. No run was timed alone on an idle machine. While
+runs about 7 min. The clean-clone run of commit f50d688 took 41 min 27 s
+with an empty HOME (spec check of signoff/ldo.toml 2439 s, 322 min of CPU
+time in all), over the 30 minutes that CI aims at. Run side by side on the
+same machine, function_release at typical took 524 s on the circuit of
+commit 845a55a and 529 s on that of 4274269, against the 6.1 min of the
+run of a91055d above, so the benches ran slower on this machine than then,
+not because of the circuit. No run was timed alone on an idle machine. While
 designing, one bench at one corner runs as
 `signoff sim signoff/ldo.toml BENCH --corner typical`.
 
