@@ -514,8 +514,8 @@ row source {
     {MAM   pmos {4 0.5 1}      {boost tail_n vin vin}}
     {MUS   pmos {4 0.4 16}     {vin gsrc gate vin}}
     {MUD   pmos {4 0.4 2}      {gsrc gsrc vin vin}}
-    {MUN   nmos {10 0.5 10}     {vss sense_n gsrc vss}}
-    {MAN   nmos {2 0.5 3}      {tail_n sense_n vss vss}}
+    {MUN   nmos {10 0.5 10}    {vss sense_n gsrc vss}}
+    {MAN   nmos {6 0.5 1}      {tail_n sense_n vss vss}}
     {MBN2  nmos {10 0.5 2}     {bias_n bias_n vss vss}}
     {MRND  nmos {2 1 1}        {replica_n replica_n vss vss}}
     {MRNS  nmos {2 1 1}        {bias_n replica_n vss vss}}

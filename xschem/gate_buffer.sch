@@ -648,15 +648,17 @@ spiceprefix=X
 T {1:1 into boost} 310 1575 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1620 0 0 {name=MAN
 l=0.5u
-w=2u
+w=6u
 ng=1
-m=3
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 T {extra tail current
 on an overshoot,
-0.3 of bias_n} 185 1610 0 0 0.2 0.2 {layer=8}
+0.3 of bias_n; one
+6 um finger, near
+MBN2's 10 um ones} 215 1600 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 40 1620 0 0 {name=l44 sig_type=std_logic lab=sense_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1480 0 0 {name=MAP
 l=0.5u
